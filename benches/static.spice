@@ -1,0 +1,62 @@
+* Static bench: held states at the worst 20 mV tracking error, and a disagreeing mid latch
+* ==============================================================================
+* static.spice  Held-state terminal voltages of every device
+* ==============================================================================
+.include fixture.spice
+.include ../cells/loustak.spice
+
+.param vcm=0.9 va=0.1
+.param held_m=0
+
+xsupply vddl vddm vddh vss fixture_supply
+vinp    sourcep 0 dc {vcm+va}
+vinn    sourcen 0 dc {vcm-va}
+xinput  sourcep sourcen padp padn vss fixture_input
+xdut    padp padn outp outn vddl vddm vddh vss loustak
+xloadp  outp modp vss fixture_load
+xloadn  outn modn vss fixture_load
+
+* The mid latch starts in the state that held_m gives it.
+.ic v(xdut.qm)={vdd+vdd*held_m} v(xdut.qmb)={vddm-vdd*held_m}
+
+.control
+* Spans of at most 1.30 V: the mid span at its widest, then the low and high.
+* Each state is an operating point confirmed by a 50 ns transient.
+alterparam tracking_l = -0.02
+alterparam tracking_m = 0.02
+alterparam tracking_h = -0.02
+alterparam va = 0.15
+alterparam held_m = 1
+reset
+tran 1n 50n
+write static_1.raw
+alterparam va = -0.15
+alterparam held_m = 0
+reset
+tran 1n 50n
+write static_2.raw
+
+alterparam tracking_l = 0.02
+alterparam tracking_m = -0.02
+alterparam tracking_h = 0.02
+alterparam va = 0.15
+alterparam held_m = 1
+reset
+tran 1n 50n
+write static_3.raw
+alterparam va = -0.15
+alterparam held_m = 0
+reset
+tran 1n 50n
+write static_4.raw
+
+* A 2 us hold with the mid latch high against a low input, read at its end.
+alterparam tracking_l = 0
+alterparam tracking_m = 0
+alterparam tracking_h = 0
+alterparam va = -0.15
+alterparam held_m = 1
+reset
+tran 10n 2u
+write static_5.raw
+.endc

@@ -1,0 +1,156 @@
+=====================
+Loustak plan review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by reviewers who had the
+specification and the plan only. Each finding below was shown by a worked case
+at a corner. The table gives the failing case, its severity, the fix that the
+design carries (or why there is none) and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On a falling edge M2 turns on only once X is a threshold below its
+       gate, with OUT still at VDDH, so its Vds reaches the span plus a
+       threshold (about 1.65 V). X and Y are left a threshold off their rails
+       after each edge.
+     - serious
+     - Break-before-make: the releasing inner source moves first and pre-pulls
+       OUT by reverse conduction. Ties hold X at VDDM and Y at VDDL. The mid
+       signal is timed against OUT.
+     - ``stack`` bench at tt and ff_cold, ``stress_data``, ``stress_static``
+   * - 2
+     - A CML swing through a coupling divider is below the flip level of a
+       cross-coupled latch at ss_cold.
+     - serious
+     - A CML-to-CMOS stage drives every coupling capacitor rail to rail.
+     - ``data``, ``data_typical``, kick margin of the ``converter`` bench
+   * - 3
+     - A redundant kick into a latch node that already holds the state drives
+       it about 0.6 V past its rail, 2.5 V across the latch devices.
+     - serious
+     - The capacitors kick the gates of the set and reset devices, never the
+       latch nodes.
+     - ``stress_powerup``, ``stress_data``, ``converter`` bench
+   * - 4
+     - A latch that misses an edge (during the ramp, or at a range end) leaves
+       two domains across M2 or P2 for as long as the data holds.
+     - serious
+     - The input stage is held static until the converters are awake. A
+       resistive DC keeper drives each latch's set and reset gates from the
+       domain below, so a disagreeing latch is healed whenever the input holds.
+     - ``stress_powerup``, ``stress_powerup_static``, ``stress_static``
+       (2 us hold from a disagreeing mid latch)
+   * - 5
+     - Pad overshoot and a residual on X push M2's transient Vds to about
+       1.75 V at ff_cold.
+     - serious
+     - Ties remove the residual. The output resistance is chosen to damp the
+       bond-wire tank.
+     - ``stress_data`` at ff_cold, ``pad_overshoot_v`` of the eye bench
+   * - 6
+     - Rails each within 5% and 50 mV of proportional put 1.343 V across the
+       high domain, above the 1.32 V static limit.
+     - serious
+     - The datasheet requires steady tracking within 20 mV. The static bench
+       runs at the worst 20 mV error and fails on an operating point that fell
+       back to a transient start.
+     - ``stress_static``, ``stress_powerup_static``
+   * - 7
+     - Each domain path has about 250 ps of rail-sensitive delay, so 50 mV of
+       ripple adds 7 to 10 ps of jitter.
+     - serious
+     - Converters and predrivers run from RC-filtered rails at or below
+       150 MHz. Only the final buffers and stacks use the package rails.
+     - ``ripple_jitter`` for each rail at every corner
+   * - 8
+     - Ripple on the input buffer's tail moves the CML swing and the latch
+       trip point by about 4 ps.
+     - serious
+     - The converters are driven rail to rail by the CMOS stage, whose own
+       delay change is budgeted at 0.5 ps for 50 mV.
+     - ``ripple_jitter`` with ``ripple_rail`` = 1
+   * - 9
+     - 47 pF of decoupling with the package resonates at 1.04 GHz, and each
+       PRBS7 transition gives 75 to 200 mV of self-noise.
+     - serious
+     - Thin-oxide MOS decoupling of 150 pF in each domain, a third of it behind
+       a damping resistor, and 29 pF of MIM from VDDH to ground.
+     - ``jitter``, ``stress_data``, ``ripple_jitter``, ``noise_*_mv`` of the
+       eye bench
+   * - 10
+     - The CML swing spreads from 1.05 V to 1.7 V over corners, and the tail
+       is near triode at 0.8 V common mode.
+     - serious
+     - The CMOS stage only needs the CML swing to exceed its sensitivity.
+       Common mode 0.8 and 1.0 V is a crossing run outside CI.
+     - ``data`` at ss_cold, the recorded common-mode crossings
+   * - 11
+     - A ramp bench at the eye's 1 ps step takes hours, and CI exceeds its
+       budget with the extracted core.
+     - serious
+     - Ramp benches use a 2 ns maximum step outside the data burst. The ripple
+       rows run one rail a point. Core fingers are about 10 um.
+     - CI run time, ``doc/cpu.rst``
+   * - 12
+     - A fixed open-circuit source puts 314 mV or 284 mV at the pads at the
+       resistor corners.
+     - minor
+     - Each data bench measures the termination at its operating point and
+       sets the source so that the pads see 300 mV pp.
+     - ``pad_mvpp`` printed by every data bench
+
+2. Later cases
+==============
+
+A second reading of the plan raised five more cases. The table below gives
+what was found when each was checked against the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - No.
+     - Case
+     - Outcome
+     - Covered by
+   * - 1
+     - A keeper driven by a 100 ns filtered copy of the low latch flips the
+       mid and high latches back after a long hold and one edge.
+     - The keeper has no filter memory. It is a resistive path from the
+       domain below, so its drive changes with the input at once.
+     - ``stress_static`` (2 us hold), ``converter`` bench
+   * - 2
+     - Source-tied wells of P1 and M1 forward-bias their drain junctions on
+       every edge.
+     - P1's n-well is tied to VDDH and M1's p-well to ground. Every data bench
+       prints the largest junction forward bias (``forward_v``).
+     - ``forward_v`` of the eye and stack benches
+   * - 3
+     - The binding rows are judged on the schematic core.
+     - The core is not drawn yet. The layout and its extracted netlist in
+       every whole-circuit bench stand in the pending list.
+     - ``signoff/pending``
+   * - 4
+     - Subtracting two peak-to-peak jitter figures of one pattern can hide the
+       ripple's effect.
+     - Added jitter compares each edge with the same edge of the reference run,
+       and eye loss applies the worst per-bit voltage change to the reference
+       opening.
+     - ``ripple_jitter``, ``ripple_eye_loss``, ``tests/test_ripple.py``
+   * - 5
+     - An enable released in mid-bit makes a runt that flips the mid latch
+       alone.
+     - The DC keeper turns a flipped latch back within the bit, and the
+       power-up bench sends data at full rate across the release.
+     - ``stress_powerup``

@@ -1,0 +1,257 @@
+# ==============================================================================
+# post.py  Figures of the benches from their waveforms
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import eye, ripple, stress
+from .netlist import mos_devices
+from .pattern import PATTERNS
+from .power import rail_power
+from .rawfile import read
+
+
+class BenchError(RuntimeError):
+    """A bench whose waveforms can't give its figures."""
+
+
+# ------------------------------------------------------------------------------
+# Run environment
+# ------------------------------------------------------------------------------
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set: run this as a bench's post")
+    return Path(folder)
+
+
+def rails():
+    """Nominal die rails of the run's corner, from the parameters that signoff exports."""
+    try:
+        return tuple(float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDM", "SIGNOFF_VDDH"))
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set") from None
+
+
+def figure(name, value, unit=""):
+    """Print a figure, or a note where the measurement has no finite value, so its row fails."""
+    if not np.isfinite(value):
+        note(f"{name} has no value ({value})")
+        return
+    print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""))
+
+
+def note(text):
+    print(f"note: {text}")
+
+
+def devices_of(folder, prefix):
+    found = [device for device in mos_devices(folder / "run.sp") if device.name.startswith(prefix)]
+    if not found:
+        raise BenchError(f"no MOS device under {prefix} in {folder / 'run.sp'}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Shared measurements
+# ------------------------------------------------------------------------------
+
+def crossings(time, signal, level):
+    above = signal >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    before, after = signal[index], signal[index + 1]
+    moments = time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
+    return moments, np.where(above[index + 1], 1, -1)
+
+
+def report_stress(waves, devices, start, stop, name="stress_v"):
+    result = stress.stress(waves, devices, start, stop)
+    volts, device, which = result.worst
+    figure(name, volts, "V")
+    note(f"{name} is the {which} of {device}")
+    figure(name.replace("stress", "forward"), result.forward[0], "V")
+    note(f"largest junction forward bias is at {result.forward[1]} (information)")
+    for row in sorted(result.rows, key=lambda row: -max(row.vgs, row.vgd, row.vds))[:6]:
+        note(f"{row.name:32s} vgs {row.vgs:.3f}  vgd {row.vgd:.3f}  vds {row.vds:.3f}  forward {row.forward:.3f}")
+    return result
+
+
+def core_timing(waves, core, start, stop, low, mid, high):
+    """Release lead and the output's level when the mid signal crosses its middle, for side p."""
+    time = waves.time
+    inside = lambda moments: moments[(moments >= start) & (moments <= stop)]
+    sl, _ = crossings(time, waves.get(f"{core}.xp.sl"), low / 2)
+    sh, _ = crossings(time, waves.get(f"{core}.xp.sh"), (mid + high) / 2)
+    gm, _ = crossings(time, waves.get(f"{core}.xp.gm"), (low + mid) / 2)
+    sl, sh, gm = inside(sl), inside(sh), inside(gm)
+    if not len(gm) or not len(sl) or not len(sh):
+        raise BenchError("the core's domain signals never switch in the window")
+
+    out_at_mid = np.interp(gm, time, waves.get("outp"))
+    figure("mid_out_min_v", float(out_at_mid.min()), "V")
+    figure("mid_out_max_v", float(out_at_mid.max()), "V")
+
+    # Each sl crossing is paired with the nearest sh crossing of the same edge.
+    leads = []
+    direction_sl = np.sign(np.interp(sl + 1e-12, time, waves.get(f"{core}.xp.sl")) - low / 2)
+    for moment, direction in zip(sl, direction_sl):
+        nearest = sh[np.argmin(abs(sh - moment))]
+        leads.append(nearest - moment if direction > 0 else moment - nearest)
+    leads = np.array(leads) * 1e12
+    figure("release_lead_min_ps", float(leads.min()), "ps")
+    figure("release_lead_max_ps", float(leads.max()), "ps")
+
+
+def self_noise(waves, start, stop):
+    for name, top, bottom in (("low", "vddl", "vss"), ("mid", "vddm", "vddl"), ("high", "vddh", "vddm")):
+        span = waves.get(top) - waves.get(bottom)
+        inside = (waves.time >= start) & (waves.time <= stop)
+        figure(f"noise_{name}_mv", float(np.ptp(span[inside]) * 1e3), "mV")
+
+
+def edge_times(time, signal, low, high):
+    """Mean 20 to 80% rise and fall time of a single-ended node."""
+    swing = high - low
+    t20, d20 = crossings(time, signal, low + 0.2 * swing)
+    t80, d80 = crossings(time, signal, low + 0.8 * swing)
+    rises, falls = [], []
+    for moment, direction in zip(t20, d20):
+        later = t80[(t80 > moment) & (d80 == direction)] if direction > 0 else None
+        if direction > 0 and len(later) and later[0] - moment < 200e-12:
+            rises.append(later[0] - moment)
+    for moment, direction in zip(t80, d80):
+        later = t20[(t20 > moment) & (d20 == direction)] if direction < 0 else None
+        if direction < 0 and len(later) and later[0] - moment < 200e-12:
+            falls.append(later[0] - moment)
+    if not rises or not falls:
+        raise BenchError("no full edge found")
+    return float(np.mean(rises)), float(np.mean(falls))
+
+
+def data_eye(waves, pattern, phase=None, latency=None):
+    differential = waves.get("modp") - waves.get("modn")
+    return eye.analyse(waves.time, differential, pattern.bits(), pattern.period, pattern.start,
+                       pattern.settle, phase=phase, latency=latency)
+
+
+def judged_window(pattern, result):
+    start = pattern.start + pattern.settle * pattern.period + result.latency
+    return start, pattern.start + pattern.count * pattern.period + result.latency
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def stack(folder):
+    low, mid, high = rails()
+    waves = read(folder / "stack.raw")
+    devices = devices_of(folder, "xcore.")
+    stop = float(waves.time[-1])
+    report_stress(waves, devices, 150e-12, stop)
+    core_timing(waves, "xcore", 150e-12, stop, low, mid, high)
+    rise, fall = edge_times(waves.time, waves.get("modp"), 0, high)
+    figure("modulator_rise_ps", rise * 1e12, "ps")
+    figure("modulator_fall_ps", fall * 1e12, "ps")
+
+
+def data_bench(folder, raw, pattern, full=True):
+    low, mid, high = rails()
+    waves = read(folder / raw)
+    result = data_eye(waves, pattern)
+    figure("bit_errors", result.bit_errors)
+    figure("swing_v", result.swing, "V")
+    figure("opening_v", result.opening, "V")
+    figure("jitter_ps", result.jitter * 1e12, "ps")
+    figure("latency_ps", result.latency * 1e12, "ps")
+    if not full:
+        return result, waves
+
+    start, stop = judged_window(pattern, result)
+    report_stress(waves, devices_of(folder, "xdut."), 0, float(waves.time[-1]))
+    currents = [waves.get(f"i(v.xsupply.vsup{rail})") for rail in "lmh"]
+    figure("power_mw", rail_power(waves.time, list(zip((low, mid, high), currents)), start, stop) * 1e3, "mW")
+    core_timing(waves, "xdut.xcore", start, stop, low, mid, high)
+    self_noise(waves, start, stop)
+    rise, fall = edge_times(waves.time, waves.get("modp"), 0, high)
+    figure("modulator_rise_ps", rise * 1e12, "ps")
+    figure("modulator_fall_ps", fall * 1e12, "ps")
+    figure("pad_overshoot_v", float(max(waves.get("outp").max() - high, -waves.get("outp").min(),
+                                        waves.get("outn").max() - high, -waves.get("outn").min())), "V")
+    return result, waves
+
+
+def eye_bench(folder):
+    data_bench(folder, "eye.raw", PATTERNS["prbs7_10g"])
+
+
+def eye_fast(folder):
+    data_bench(folder, "eye_fast.raw", PATTERNS["prbs7_12g5"], full=False)
+
+
+def ripple_bench(folder):
+    pattern = PATTERNS["prbs7_10g"]
+    reference, _ = data_bench(folder, "reference.raw", pattern, full=False)
+    waves = read(folder / "rippled.raw")
+    rippled = data_eye(waves, pattern, phase=reference.phase, latency=reference.latency)
+    figure("rippled_bit_errors", rippled.bit_errors)
+    figure("rippled_opening_v", rippled.opening, "V")
+    figure("added_jitter_ps", ripple.added_jitter(reference.edges, rippled.edges) * 1e12, "ps")
+    figure("eye_loss_pct", ripple.eye_loss(reference, rippled) * 100, "%")
+    figure("plain_added_jitter_ps", (rippled.jitter - reference.jitter) * 1e12, "ps")
+
+
+def transient_fallback(folder):
+    """An operating point that fell back to a transient start leaves a held state unsettled."""
+    log = (folder / "run.log").read_text(errors="replace")
+    if "Transient op" in log or "transient op" in log:
+        raise BenchError("an operating point fell back to a transient start")
+
+
+def held_states(folder, files, name="stress_v"):
+    devices = devices_of(folder, "xdut.")
+    worst = None
+    for file in files:
+        waves = read(folder / file)
+        result = stress.at(waves, devices, float(waves.time[-1]))
+        volts, device, which = result.worst
+        note(f"{file}: {volts:.3f} V, the {which} of {device}")
+        if worst is None or volts > worst[0]:
+            worst = (volts, device, which, file)
+    figure(name, worst[0], "V")
+    note(f"{name} is the {worst[2]} of {worst[1]} in {worst[3]}")
+
+
+def static(folder):
+    transient_fallback(folder)
+    held_states(folder, [f"static_{case}.raw" for case in range(1, 6)])
+
+
+def ramp(folder):
+    waves = read(folder / "ramp.raw")
+    devices = devices_of(folder, "xdut.")
+    report_stress(waves, devices, 0, float(waves.time[-1]))
+    held = stress.at(waves, devices, float(waves.time[-1]))
+    figure("static_v", held.worst[0], "V")
+    note(f"static_v is the {held.worst[2]} of {held.worst[1]} at the end of the hold")
+
+
+BENCHES = {"stack": stack, "eye": eye_bench, "eye_fast": eye_fast, "ripple": ripple_bench, "static": static,
+           "powerup": ramp, "mismatch": ramp}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m loustak.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    BENCHES[argv[1]](run_folder())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,44 @@
+# ==============================================================================
+# power.py  Time-weighted means and rail power
+# ==============================================================================
+
+import numpy as np
+
+from .rawfile import WaveformError
+
+
+def window(time, values, start, stop):
+    """Samples inside [start, stop], with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise WaveformError("time and values must be 1-D arrays of one length, 2 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise WaveformError("time or values hold NaN or infinite values")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time axis is not monotonic")
+    if not start <= stop:
+        raise ValueError(f"window start {start} is after its stop {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(f"window {start:g} to {stop:g} s is outside the waveform "
+                            f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def mean(time, values, start, stop):
+    """Mean over [start, stop] by trapezoid integration on the real time axis."""
+    if not start < stop:
+        raise ValueError(f"window start {start} is not before its stop {stop}")
+    moments, clipped = window(time, values, start, stop)
+    return float(np.trapezoid(clipped, moments) / (stop - start))
+
+
+def rail_power(time, rails, start, stop):
+    """Sum over rails of volts times the magnitude of the mean current, in watts."""
+    rails = list(rails)
+    if not rails:
+        raise ValueError("no rails given")
+    return float(sum(abs(volts * mean(time, current, start, stop)) for volts, current in rails))

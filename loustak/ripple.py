@@ -1,0 +1,38 @@
+# ==============================================================================
+# ripple.py  Added jitter and eye loss under rail ripple
+# ==============================================================================
+
+import math
+
+
+def added_jitter(reference_edges, rippled_edges):
+    """Peak-to-peak shift of each edge against the same edge of the reference run."""
+    if not reference_edges:
+        raise ValueError("reference run has no edges")
+    if set(reference_edges) != set(rippled_edges):
+        only_reference = sorted(set(reference_edges) - set(rippled_edges))
+        only_rippled = sorted(set(rippled_edges) - set(reference_edges))
+        raise ValueError(f"edge sets differ (reference only {only_reference[:8]}, "
+                         f"rippled only {only_rippled[:8]})")
+    shifts = [rippled_edges[index] - reference_edges[index] for index in reference_edges]
+    return max(shifts) - min(shifts)
+
+
+def eye_loss(reference, rippled):
+    """Fraction of the reference opening lost to the worst per-bit changes of the rippled run."""
+    if reference.bits != rippled.bits:
+        raise ValueError("the two eyes judged different bits")
+    if not math.isclose(reference.phase, rippled.phase, rel_tol=0, abs_tol=1e-15) or \
+            not math.isclose(reference.latency, rippled.latency, rel_tol=0, abs_tol=1e-15):
+        raise ValueError("the rippled eye was not sampled at the reference phase and latency")
+    if len(reference.samples) != len(reference.bits) or \
+            len(rippled.samples) != len(reference.bits):
+        raise ValueError("samples and bits differ in count")
+    if reference.opening <= 0:
+        raise ValueError(f"reference eye is closed ({reference.opening:g} V)")
+
+    changes = [after - before for before, after in zip(reference.samples, rippled.samples)]
+    ones = [change for change, bit in zip(changes, reference.bits) if bit]
+    zeros = [change for change, bit in zip(changes, reference.bits) if not bit]
+    worst = reference.opening - max(0.0, -min(ones)) - max(0.0, max(zeros))
+    return 1.0 - worst / reference.opening

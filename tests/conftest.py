@@ -1,0 +1,46 @@
+# ==============================================================================
+# conftest.py  Shared synthetic waveforms for the tests
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+PERIOD    = 100e-12   # 10 Gb/s
+EDGE      = 20e-12
+FIRST     = 1e-9
+AMPLITUDE = 3.0
+
+
+def nrz(bits, latency, levels=None, offsets=None, edge=EDGE, extra=2000, seed=1):
+    """Linear-edged NRZ at the output, on a random non-uniform time axis.
+
+    Bit k starts at FIRST + latency + k * PERIOD + offsets[k], with level levels[k]
+    (default +-AMPLITUDE). The output idles at the zero level before bit 0.
+    """
+    count = len(bits)
+    if levels is None:
+        levels = [AMPLITUDE if bit else -AMPLITUDE for bit in bits]
+    if offsets is None:
+        offsets = [0.0] * count
+
+    corners = [(0.0, -AMPLITUDE)]
+    previous = -AMPLITUDE
+    for index, level in enumerate(levels):
+        if level != previous:
+            centre = FIRST + latency + index * PERIOD + offsets[index]
+            corners.append((centre - edge / 2, previous))
+            corners.append((centre + edge / 2, level))
+        previous = level
+    stop = FIRST + latency + (count + 1) * PERIOD
+    corners.append((stop, previous))
+
+    # Breakpoints keep the shape exact, random points make the axis non-uniform
+    generator = np.random.default_rng(seed)
+    corner_times = np.array([moment for moment, _ in corners])
+    time = np.unique(np.concatenate((corner_times, generator.uniform(0, stop, extra))))
+    return time, np.interp(time, corner_times, [level for _, level in corners])
+
+
+@pytest.fixture
+def make_nrz():
+    return nrz

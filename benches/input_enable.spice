@@ -64,7 +64,7 @@ save xdut.cmlp xdut.cmln xdut.tail xdut.sink xdut.damp xdut.timer
 save xdut.firstp xdut.firstn xdut.secondp xdut.secondn xdut.thirdp xdut.thirdn
 save xdut.fourthp xdut.fourthn xdut.fifthp xdut.fifthn xdut.sixthp xdut.sixthn
 save xdut.seventhp xdut.seventhn xdut.eighthp xdut.eighthn
-save xdut.trigger xdut.triggerp xdut.triggern xdut.ready xdut.hold xdut.en xdut.enb
+save xdut.trigger xdut.triggerp xdut.triggern xdut.ready xdut.wait xdut.en xdut.enb xdut.gateoutnp xdut.gateoutpp xdut.gateoutnn xdut.gateoutpn
 tran 1n 4.5u 0 1n
 
 let release = -1
@@ -94,7 +94,7 @@ let runts = abs(lowcount - highcount)
 * bounds every device's |Vgs|, |Vgd| and |Vds|, and over the last 20 ns
 let top = v(vddl)
 let bottom = v(vddl)
-foreach net vss padp padn xdut.centre dp dn xdut.cmlp xdut.cmln xdut.tail xdut.sink xdut.damp xdut.timer xdut.firstp xdut.firstn xdut.secondp xdut.secondn xdut.thirdp xdut.thirdn xdut.fourthp xdut.fourthn xdut.fifthp xdut.fifthn xdut.sixthp xdut.sixthn xdut.seventhp xdut.seventhn xdut.eighthp xdut.eighthn xdut.trigger xdut.triggerp xdut.triggern xdut.ready xdut.hold xdut.en xdut.enb
+foreach net vss padp padn xdut.centre dp dn xdut.cmlp xdut.cmln xdut.tail xdut.sink xdut.damp xdut.timer xdut.firstp xdut.firstn xdut.secondp xdut.secondn xdut.thirdp xdut.thirdn xdut.fourthp xdut.fourthn xdut.fifthp xdut.fifthn xdut.sixthp xdut.sixthn xdut.seventhp xdut.seventhn xdut.eighthp xdut.eighthn xdut.trigger xdut.triggerp xdut.triggern xdut.ready xdut.wait xdut.en xdut.enb xdut.gateoutnp xdut.gateoutpp xdut.gateoutnn xdut.gateoutpn
   let top = (top + v($net) + abs(top - v($net)))/2
   let bottom = (bottom + v($net) - abs(bottom - v($net)))/2
 end

@@ -2,6 +2,11 @@
 # conftest.py  Shared synthetic waveforms for the tests
 # ==============================================================================
 
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -44,3 +49,37 @@ def nrz(bits, latency, levels=None, offsets=None, edge=EDGE, extra=2000, seed=1)
 @pytest.fixture
 def make_nrz():
     return nrz
+
+
+# ------------------------------------------------------------------------------
+# Raw files written by ngspice from the committed case decks
+# ------------------------------------------------------------------------------
+# Waveforms are not committed. Each case deck is copied to a temporary folder,
+# its kit paths pointed at this machine's PDK_ROOT, and run there once.
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_case(source, deck, folder):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copytree(source, folder, dirs_exist_ok=True)
+    text = (folder / deck).read_text().replace("/opt/pdk", pdk_root)
+    (folder / deck).write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}:\n{done.stdout[-2000:]}")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def rc_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    source = tmp_path_factory.mktemp("rc_source")
+    shutil.copy(CASES / "rc_pwl.spice", source)
+    return run_case(source, "rc_pwl.spice", folder)
+
+
+@pytest.fixture(scope="session")
+def hierarchy_case(tmp_path_factory):
+    return run_case(CASES / "hierarchy", "run.sp", tmp_path_factory.mktemp("hierarchy"))

@@ -3,16 +3,19 @@
 # ==============================================================================
 
 import math
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from loustak.rawfile import WaveformError, read
 
-CASES  = Path(__file__).parent / "cases"
-BINARY = CASES / "rc_pwl.raw"
-ASCII  = CASES / "rc_pwl_ascii.raw"
+BINARY = "rc_pwl.raw"
+ASCII  = "rc_pwl_ascii.raw"
+
+
+@pytest.fixture
+def case(rc_case):
+    """Path of one of the raw files that ngspice wrote from the RC case deck."""
+    return lambda name: rc_case / name
 
 
 def step_response(moment):
@@ -27,8 +30,8 @@ def step_response(moment):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("path", [BINARY, ASCII])
-def test_rc_known_answer(path):
-    waves = read(path)
+def test_rc_known_answer(case, path):
+    waves = read(case(path))
     assert waves.names == ["v(out)", "i(v1)"]
     assert waves.time[0] == 0 and waves.time[-1] == pytest.approx(6e-9)
     steps = np.diff(waves.time)
@@ -40,14 +43,14 @@ def test_rc_known_answer(path):
         assert current == pytest.approx(-(1 - step_response(moment)) / 1e3, abs=2e-7)
 
 
-def test_binary_and_ascii_agree():
-    binary, ascii = read(BINARY), read(ASCII)
+def test_binary_and_ascii_agree(case):
+    binary, ascii = read(case(BINARY)), read(case(ASCII))
     assert np.allclose(binary.time, ascii.time, rtol=1e-14, atol=0)
     assert np.allclose(binary.get("v(out)"), ascii.get("v(out)"), rtol=1e-12, atol=1e-15)
 
 
-def test_name_spellings():
-    waves = read(BINARY)
+def test_name_spellings(case):
+    waves = read(case(BINARY))
     assert waves.get("V(OUT)") is waves.get("out")
     assert waves.get("i(v1)") is waves.get("V1#BRANCH")
     assert waves.get("time") is waves.time
@@ -74,8 +77,8 @@ def test_missing_and_empty(tmp_path):
 
 
 @pytest.mark.parametrize("source", [BINARY, ASCII])
-def test_truncated(tmp_path, source):
-    data = source.read_bytes()
+def test_truncated(tmp_path, case, source):
+    data = case(source).read_bytes()
     with pytest.raises(WaveformError, match="truncated"):
         read(write(tmp_path, data[:-100]))
     cut = data.index(b"Variables:\n")
@@ -92,15 +95,15 @@ def test_truncated(tmp_path, source):
     (b"\t1\tv(out)\tvoltage", b"\t7\tv(out)\tvoltage"),
     (b"Binary:", b"Binery:"),
 ])
-def test_wrong_header(tmp_path, old, new):
-    data = BINARY.read_bytes()
+def test_wrong_header(tmp_path, case, old, new):
+    data = case(BINARY).read_bytes()
     assert old in data
     with pytest.raises(WaveformError):
         read(write(tmp_path, data.replace(old, new, 1)))
 
 
-def test_garbled_ascii_value(tmp_path):
-    data = ASCII.read_bytes()
+def test_garbled_ascii_value(tmp_path, case):
+    data = case(ASCII).read_bytes()
     start = data.index(b"Values:")
     position = data.index(b"e-", start + 40)
     with pytest.raises(WaveformError, match="garbled"):
@@ -112,8 +115,8 @@ def test_garbage_bytes(tmp_path):
         read(write(tmp_path, bytes(range(256)) * 8))
 
 
-def test_nan_in_data(tmp_path):
-    data = bytearray(BINARY.read_bytes())
+def test_nan_in_data(tmp_path, case):
+    data = bytearray(case(BINARY).read_bytes())
     start = data.index(b"Binary:\n") + len(b"Binary:\n")
     data[start + 8:start + 16] = np.array([np.nan], dtype="<f8").tobytes()
     with pytest.raises(WaveformError, match="NaN"):

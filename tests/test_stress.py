@@ -103,10 +103,9 @@ def test_empty_and_bad_input():
         stress(waves(**BASE), [Device("xm1", "x", "drain", "gate", "0", "0")], 0.0, 4e-9)
 
 
-def test_ngspice_names_match(monkeypatch):
+def test_ngspice_names_match(hierarchy_case):
     # Every flattened node must be found in the raw file that ngspice wrote from the deck
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    devices = mos_devices(CASES / "run.sp")
-    report = stress(read(CASES / "hierarchy.raw"), devices, 0.0, 2e-9)
+    devices = mos_devices(hierarchy_case / "run.sp")
+    report = stress(read(hierarchy_case / "hierarchy.raw"), devices, 0.0, 2e-9)
     assert len(report.rows) == 5
     assert 1.2 <= report.worst[0] < 1.5

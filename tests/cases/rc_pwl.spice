@@ -1,4 +1,4 @@
-RC low-pass from a PWL step, rc_pwl.raw and rc_pwl_ascii.raw are written from this deck by ngspice
+RC low-pass from a PWL step, the raw file reader tests run it with ngspice into a temporary folder
 * ==============================================================================
 * rc_pwl.spice  Source of the raw file reader cases
 * ==============================================================================

@@ -1,4 +1,4 @@
-Two-level inverter case for the netlist flattener, hierarchy.raw is written from this deck by ngspice
+Two-level inverter case for the netlist flattener, the stress tests run it with ngspice into a temporary folder
 * ==============================================================================
 * run.sp  Hierarchy case for the netlist flattener
 * ==============================================================================

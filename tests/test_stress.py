@@ -2,7 +2,6 @@
 # test_stress.py  Device terminal stress tests
 # ==============================================================================
 
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +10,6 @@ from loustak.netlist import Device, mos_devices
 from loustak.rawfile import WaveformError, Waveforms, canonical, read
 from loustak.stress import at, stress
 
-CASES = Path(__file__).parent / "cases" / "hierarchy"
 TIME  = np.array([0.0, 1e-9, 1.5e-9, 2e-9, 2.2e-9, 4e-9])
 
 

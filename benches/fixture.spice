@@ -54,22 +54,28 @@ cpadn padn vss 50f
 * 10 mV off (the low span, whose partner is ground, 20 mV). tracking = 0 ramps
 * the rails exactly in proportion.
 .param tracking=0 ramp=1u
-.func lead(f) {0.05*sin(3.14159265*f) + 0.01*f}
-.func leadlow(f) {0.05*sin(3.14159265*f) + 0.02*f}
-.func offl(f) {(tracking==2 ? -lead(f) : 0) + (tracking==3 ? leadlow(f) : 0)}
-.func offm(f) {(tracking==1 ? -lead(f) : 0) + (tracking==2 ? lead(f) : 0)}
-.func offh(f) {(tracking==1 ? lead(f) : 0)}
 
+* The offsets below are 0.05 sin(pi f) + 0.01 f volts at each tenth f of the
+* ramp, and 0.05 sin(pi f) + 0.02 f for the low span.
 .subckt fixture_ramp vddl vddm vddh vss
-vrampl bl 0 pwl(0 0 {0.1*ramp} {0.1*vdd+offl(0.1)} {0.2*ramp} {0.2*vdd+offl(0.2)} {0.3*ramp} {0.3*vdd+offl(0.3)}
-+ {0.4*ramp} {0.4*vdd+offl(0.4)} {0.5*ramp} {0.5*vdd+offl(0.5)} {0.6*ramp} {0.6*vdd+offl(0.6)} {0.7*ramp} {0.7*vdd+offl(0.7)}
-+ {0.8*ramp} {0.8*vdd+offl(0.8)} {0.9*ramp} {0.9*vdd+offl(0.9)} {ramp} {vdd+offl(1)})
-vrampm bm 0 pwl(0 0 {0.1*ramp} {0.1*vddm+offm(0.1)} {0.2*ramp} {0.2*vddm+offm(0.2)} {0.3*ramp} {0.3*vddm+offm(0.3)}
-+ {0.4*ramp} {0.4*vddm+offm(0.4)} {0.5*ramp} {0.5*vddm+offm(0.5)} {0.6*ramp} {0.6*vddm+offm(0.6)} {0.7*ramp} {0.7*vddm+offm(0.7)}
-+ {0.8*ramp} {0.8*vddm+offm(0.8)} {0.9*ramp} {0.9*vddm+offm(0.9)} {ramp} {vddm+offm(1)})
-vramph bh 0 pwl(0 0 {0.1*ramp} {0.1*vddh+offh(0.1)} {0.2*ramp} {0.2*vddh+offh(0.2)} {0.3*ramp} {0.3*vddh+offh(0.3)}
-+ {0.4*ramp} {0.4*vddh+offh(0.4)} {0.5*ramp} {0.5*vddh+offh(0.5)} {0.6*ramp} {0.6*vddh+offh(0.6)} {0.7*ramp} {0.7*vddh+offh(0.7)}
-+ {0.8*ramp} {0.8*vddh+offh(0.8)} {0.9*ramp} {0.9*vddh+offh(0.9)} {ramp} {vddh+offh(1)})
+vrampl bl 0 pwl(0 0 {0.1*ramp} {0.1*vdd + (tracking==2 ? -0.01645 : 0) + (tracking==3 ? 0.01745 : 0)}
++ {0.2*ramp} {0.2*vdd + (tracking==2 ? -0.03139 : 0) + (tracking==3 ? 0.03339 : 0)} {0.3*ramp} {0.3*vdd + (tracking==2 ? -0.04345 : 0) + (tracking==3 ? 0.04645 : 0)}
++ {0.4*ramp} {0.4*vdd + (tracking==2 ? -0.05155 : 0) + (tracking==3 ? 0.05555 : 0)} {0.5*ramp} {0.5*vdd + (tracking==2 ? -0.05500 : 0) + (tracking==3 ? 0.06000 : 0)}
++ {0.6*ramp} {0.6*vdd + (tracking==2 ? -0.05355 : 0) + (tracking==3 ? 0.05955 : 0)} {0.7*ramp} {0.7*vdd + (tracking==2 ? -0.04745 : 0) + (tracking==3 ? 0.05445 : 0)}
++ {0.8*ramp} {0.8*vdd + (tracking==2 ? -0.03739 : 0) + (tracking==3 ? 0.04539 : 0)} {0.9*ramp} {0.9*vdd + (tracking==2 ? -0.02445 : 0) + (tracking==3 ? 0.03345 : 0)}
++ {ramp} {vdd + (tracking==2 ? -0.01000 : 0) + (tracking==3 ? 0.02000 : 0)})
+vrampm bm 0 pwl(0 0 {0.1*ramp} {0.1*vddm + (tracking==1 ? -0.01645 : 0) + (tracking==2 ? 0.01645 : 0)}
++ {0.2*ramp} {0.2*vddm + (tracking==1 ? -0.03139 : 0) + (tracking==2 ? 0.03139 : 0)} {0.3*ramp} {0.3*vddm + (tracking==1 ? -0.04345 : 0) + (tracking==2 ? 0.04345 : 0)}
++ {0.4*ramp} {0.4*vddm + (tracking==1 ? -0.05155 : 0) + (tracking==2 ? 0.05155 : 0)} {0.5*ramp} {0.5*vddm + (tracking==1 ? -0.05500 : 0) + (tracking==2 ? 0.05500 : 0)}
++ {0.6*ramp} {0.6*vddm + (tracking==1 ? -0.05355 : 0) + (tracking==2 ? 0.05355 : 0)} {0.7*ramp} {0.7*vddm + (tracking==1 ? -0.04745 : 0) + (tracking==2 ? 0.04745 : 0)}
++ {0.8*ramp} {0.8*vddm + (tracking==1 ? -0.03739 : 0) + (tracking==2 ? 0.03739 : 0)} {0.9*ramp} {0.9*vddm + (tracking==1 ? -0.02445 : 0) + (tracking==2 ? 0.02445 : 0)}
++ {ramp} {vddm + (tracking==1 ? -0.01000 : 0) + (tracking==2 ? 0.01000 : 0)})
+vramph bh 0 pwl(0 0 {0.1*ramp} {0.1*vddh + (tracking==1 ? 0.01645 : 0)}
++ {0.2*ramp} {0.2*vddh + (tracking==1 ? 0.03139 : 0)} {0.3*ramp} {0.3*vddh + (tracking==1 ? 0.04345 : 0)}
++ {0.4*ramp} {0.4*vddh + (tracking==1 ? 0.05155 : 0)} {0.5*ramp} {0.5*vddh + (tracking==1 ? 0.05500 : 0)}
++ {0.6*ramp} {0.6*vddh + (tracking==1 ? 0.05355 : 0)} {0.7*ramp} {0.7*vddh + (tracking==1 ? 0.04745 : 0)}
++ {0.8*ramp} {0.8*vddh + (tracking==1 ? 0.03739 : 0)} {0.9*ramp} {0.9*vddh + (tracking==1 ? 0.02445 : 0)}
++ {ramp} {vddh + (tracking==1 ? 0.01000 : 0)})
 lpkgl bl  pl 0.25n
 rpkgl pl  vddl 0.1
 lpkgm bm  pm 0.25n

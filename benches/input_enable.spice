@@ -4,7 +4,7 @@
 * ==============================================================================
 .include fixture.spice
 
-.param ramp=1u
+.param ramptime=1u
 .param window=10u cycles=200
 .csparam half={vdd/2}
 .csparam low={0.3*vdd}
@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 * Ramped rail through the package, pads and loads
 * ------------------------------------------------------------------------------
-vramp bl 0 pwl(0 0 {ramp} {vdd})
+vramp bl 0 pwl(0 0 {ramptime} {vdd})
 lpkgl bl pl 0.25n
 rpkgl pl vddl 0.1
 lpkgg 0 pg 0.25n

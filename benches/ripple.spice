@@ -26,25 +26,27 @@ let amplitude = 0.075 / ratio
 alterparam va = $&amplitude
 
 * The rail's source amplitude that puts 25 mV peak between the die rail and die
-* ground at 1.1 GHz, from a small-signal run of the whole driver.
-let rail = v(select)
-if rail = 1
+* ground at 1.1 GHz, from a small-signal run of the whole driver. Control
+* variables carry the numbers across plots, since vectors stay in their own.
+let selected = v(select)
+set rail = $&selected
+if $rail = 1
   alterparam ac_l = 1
 end
-if rail = 2
+if $rail = 2
   alterparam ac_m = 1
 end
-if rail = 3
+if $rail = 3
   alterparam ac_h = 1
 end
 reset
 ac lin 1 1.1e9 1.1e9
-let gain_l = abs(v(vddl) - v(vss))
-let gain_m = abs(v(vddm) - v(vss))
-let gain_h = abs(v(vddh) - v(vss))
-let peak_l = 0.025 / gain_l[0]
-let peak_m = 0.025 / gain_m[0]
-let peak_h = 0.025 / gain_h[0]
+let peak_l = 0.025 / abs(v(vddl) - v(vss))
+let peak_m = 0.025 / abs(v(vddm) - v(vss))
+let peak_h = 0.025 / abs(v(vddh) - v(vss))
+set peakl = $&peak_l
+set peakm = $&peak_m
+set peakh = $&peak_h
 alterparam ac_l = 0
 alterparam ac_m = 0
 alterparam ac_h = 0
@@ -52,14 +54,14 @@ reset
 tran 1p 15.2n
 write reference.raw
 
-if rail = 1
-  alterparam ripple_l = $&peak_l
+if $rail = 1
+  alterparam ripple_l = $peakl
 end
-if rail = 2
-  alterparam ripple_m = $&peak_m
+if $rail = 2
+  alterparam ripple_m = $peakm
 end
-if rail = 3
-  alterparam ripple_h = $&peak_h
+if $rail = 3
+  alterparam ripple_h = $peakh
 end
 reset
 tran 1p 15.2n

@@ -28,12 +28,12 @@ xdrive latlp latln latmp latmn lathp lathn lowp lown midp midn highp highn vddl 
 vdata data 0 pwl(0 0 {t0+1*period} 0 {t0+1*period+edge} 1 {t0+2*period} 1 {t0+2*period+edge} 0
 + {t0+4*period} 0 {t0+4*period+edge} 1 {t0+7*period} 1 {t0+7*period+edge} 0 {t0+8*period} 0 {t0+8*period+edge} 1
 + {t0+10*period} 1 {t0+10*period+edge} 0 {t0+13*period} 0 {t0+13*period+edge} 1 {t0+14*period} 1 {t0+14*period+edge} 0)
-blp slp vss v = v(data)*(v(vddl)-v(vss)) + v(vss)
-bln sln vss v = (1-v(data))*(v(vddl)-v(vss)) + v(vss)
-bmp smp vss v = v(data)*(v(vddm)-v(vddl)) + v(vddl)
-bmn smn vss v = (1-v(data))*(v(vddm)-v(vddl)) + v(vddl)
-bhp shp vss v = v(data)*(v(vddh)-v(vddm)) + v(vddm)
-bhn shn vss v = (1-v(data))*(v(vddh)-v(vddm)) + v(vddm)
+blp slp 0 v = v(data)*vdd
+bln sln 0 v = (1-v(data))*vdd
+bmp smp 0 v = vdd + v(data)*(vddm-vdd)
+bmn smn 0 v = vdd + (1-v(data))*(vddm-vdd)
+bhp shp 0 v = vddm + v(data)*(vddh-vddm)
+bhn shn 0 v = vddm + (1-v(data))*(vddh-vddm)
 rlp slp latlp 500
 rln sln latln 500
 rmp smp latmp 500

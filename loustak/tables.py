@@ -160,7 +160,6 @@ def gmid_deck(corner, pdk_root):
     lines = [f"gm/ID sweep, corner {corner.name}", kit_header(corner, pdk_root)]
     lines.append("vgn gn 0 0")
     lines.append("vgp gp 0 0")
-    saves = []
     for length in GMID_LENGTHS_UM:
         tag = length_tag(length)
         lines.append(f"vdn_{tag} dn_{tag} 0 {half:g}")
@@ -176,7 +175,6 @@ def gmid_deck(corner, pdk_root):
             tag = length_tag(length)
             device = f"@n.x{kind[0]}_{tag}.nsg13_lv_{kind}"
             vectors += [f"i(vd{kind[0]}_{tag})", f"{device}[gm]", f"{device}[gds]"]
-        saves.append(vectors)
         lines.append("save " + " ".join(vectors))
         lines.append(f"dc {source} 0 {sign * corner.vdd:g} {sign * GMID_STEP:g}")
         lines.append(f"wrdata {kind}.txt " + " ".join(vectors))
@@ -372,7 +370,7 @@ def main(argv):
                 rows, fo4 = delay_rows(corner, figures)
                 delays += rows
                 sensitivities += fo4
-    except SimulationError as error:
+    except (SimulationError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
 

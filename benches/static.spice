@@ -5,12 +5,13 @@
 .include fixture.spice
 .include ../cells/loustak.spice
 
-.param vcm=0.9 va=0.1
+.param vcm=0.9 va=0.1 after=0.1 edge=1
 .param held_m=0
 
 xsupply vddl vddm vddh vss fixture_supply
-vinp    sourcep 0 dc {vcm+va}
-vinn    sourcen 0 dc {vcm-va}
+* The input holds va until edge, then after.
+vinp    sourcep 0 pwl(0 {vcm+va} {edge} {vcm+va} {edge+25p} {vcm+after})
+vinn    sourcen 0 pwl(0 {vcm-va} {edge} {vcm-va} {edge+25p} {vcm-after})
 xinput  sourcep sourcen padp padn vss fixture_input
 xdut    padp padn outp outn vddl vddm vddh vss loustak
 xloadp  outp modp vss fixture_load
@@ -26,11 +27,13 @@ alterparam tracking_l = -0.02
 alterparam tracking_m = 0.02
 alterparam tracking_h = -0.02
 alterparam va = 0.15
+alterparam after = 0.15
 alterparam held_m = 1
 reset
 tran 1n 50n
 write static_1.raw
 alterparam va = -0.15
+alterparam after = -0.15
 alterparam held_m = 0
 reset
 tran 1n 50n
@@ -40,11 +43,13 @@ alterparam tracking_l = 0.02
 alterparam tracking_m = -0.02
 alterparam tracking_h = 0.02
 alterparam va = 0.15
+alterparam after = 0.15
 alterparam held_m = 1
 reset
 tran 1n 50n
 write static_3.raw
 alterparam va = -0.15
+alterparam after = -0.15
 alterparam held_m = 0
 reset
 tran 1n 50n
@@ -55,8 +60,25 @@ alterparam tracking_l = 0
 alterparam tracking_m = 0
 alterparam tracking_h = 0
 alterparam va = -0.15
+alterparam after = -0.15
 alterparam held_m = 1
 reset
 tran 10n 2u
 write static_5.raw
+
+* A 2 us hold, one edge, and 200 ns more, in both directions. The latches must
+* all follow the edge and stay, whatever the keepers saw during the hold.
+alterparam va = 0.15
+alterparam after = -0.15
+alterparam edge = 2u
+alterparam held_m = 1
+reset
+tran 10n 2.2u 0 2n
+write static_6.raw
+alterparam va = -0.15
+alterparam after = 0.15
+alterparam held_m = 0
+reset
+tran 10n 2.2u 0 2n
+write static_7.raw
 .endc

@@ -235,7 +235,7 @@ def held_states(folder, files, name="stress_v"):
 
 def static(folder):
     transient_fallback(folder)
-    held_states(folder, [f"static_{case}.raw" for case in range(1, 6)])
+    held_states(folder, [f"static_{case}.raw" for case in range(1, 8)])
 
 
 def ramp(folder):

@@ -29,4 +29,5 @@ meas tran pad_vpp pp pads from=2n to=15n
 let pad_mvpp = pad_vpp * 1000
 print pad_mvpp
 write eye.raw
+rusage elapsed
 .endc

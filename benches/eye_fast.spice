@@ -29,4 +29,5 @@ meas tran pad_vpp pp pads from=2n to=12.2n
 let pad_mvpp = pad_vpp * 1000
 print pad_mvpp
 write eye_fast.raw
+rusage elapsed
 .endc

@@ -35,4 +35,5 @@ alterparam hold = -1
 reset
 tran 2n $stopt 0 0.5n
 write ramp.raw
+rusage elapsed
 .endc

@@ -72,4 +72,5 @@ meas tran die_m_vpp pp span_m from=2n to=15n
 let span_h = v(vddh) - v(vss)
 meas tran die_h_vpp pp span_h from=2n to=15n
 write rippled.raw
+rusage elapsed
 .endc

@@ -51,4 +51,5 @@ chn lathn vss 10f
 tran 1p 1.8n
 write stack.raw
 
+rusage elapsed
 .endc

@@ -81,4 +81,5 @@ alterparam held_m = 0
 reset
 tran 10n 2.2u 0 2n
 write static_7.raw
+rusage elapsed
 .endc

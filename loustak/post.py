@@ -139,9 +139,11 @@ def data_eye(waves, pattern, phase=None, latency=None):
                        pattern.settle, phase=phase, latency=latency)
 
 
-def judged_window(pattern, result):
-    start = pattern.start + pattern.settle * pattern.period + result.latency
-    return start, pattern.start + pattern.count * pattern.period + result.latency
+def judged_window(pattern, result=None):
+    """The judged bits at the output, or at the input where there is no eye."""
+    latency = result.latency if result is not None else 0.0
+    start = pattern.start + pattern.settle * pattern.period + latency
+    return start, pattern.start + pattern.count * pattern.period + latency
 
 
 # ------------------------------------------------------------------------------
@@ -163,12 +165,21 @@ def stack(folder):
 def data_bench(folder, raw, pattern, full=True):
     low, mid, high = rails()
     waves = read(folder / raw)
-    result = data_eye(waves, pattern)
-    figure("bit_errors", result.bit_errors)
-    figure("swing_v", result.swing, "V")
-    figure("opening_v", result.opening, "V")
-    figure("jitter_ps", result.jitter * 1e12, "ps")
-    figure("latency_ps", result.latency * 1e12, "ps")
+    try:
+        result = data_eye(waves, pattern)
+    except eye.EyeError as error:
+        # An output that never crosses has no eye, but its stress and power are
+        # still this run's, so they are measured over the nominal window.
+        if not full:
+            raise
+        note(f"no eye: {error}")
+        result = None
+    else:
+        figure("bit_errors", result.bit_errors)
+        figure("swing_v", result.swing, "V")
+        figure("opening_v", result.opening, "V")
+        figure("jitter_ps", result.jitter * 1e12, "ps")
+        figure("latency_ps", result.latency * 1e12, "ps")
     if not full:
         return result, waves
 
@@ -176,11 +187,14 @@ def data_bench(folder, raw, pattern, full=True):
     report_stress(waves, devices_of(folder, "xdut."), 0, float(waves.time[-1]))
     currents = [waves.get(f"i(v.xsupply.vsup{rail})") for rail in "lmh"]
     figure("power_mw", rail_power(waves.time, list(zip((low, mid, high), currents)), start, stop) * 1e3, "mW")
-    core_timing(waves, "xdut.xcore", start, stop, low, mid, high)
+    try:
+        core_timing(waves, "xdut.xcore", start, stop, low, mid, high)
+        rise, fall = edge_times(waves.time, waves.get("modp"), 0, high)
+        figure("modulator_rise_ps", rise * 1e12, "ps")
+        figure("modulator_fall_ps", fall * 1e12, "ps")
+    except BenchError as error:
+        note(str(error))
     self_noise(waves, start, stop)
-    rise, fall = edge_times(waves.time, waves.get("modp"), 0, high)
-    figure("modulator_rise_ps", rise * 1e12, "ps")
-    figure("modulator_fall_ps", fall * 1e12, "ps")
     figure("pad_overshoot_v", float(max(waves.get("outp").max() - high, -waves.get("outp").min(),
                                         waves.get("outn").max() - high, -waves.get("outn").min())), "V")
     return result, waves

@@ -5,6 +5,9 @@
 * ------------------------------------------------------------------------------
 * Rails and ground through the package
 * ------------------------------------------------------------------------------
+* Each bond wire is 0.25 nH and 0.1 ohm, with 50 ohm across the inductor for
+* its losses at high frequency. The inductor is 1.7 ohm at 1.1 GHz, so the
+* ripple path hardly changes.
 * The rails may be offset from their proportional values by tracking_l,
 * tracking_m and tracking_h (volts). Each rail's sine source is in series on the board side. Its amplitude is
 * ripple_l, ripple_m or ripple_h (volts, peak), set by the ripple bench so that
@@ -16,6 +19,10 @@
 vsupl bl  0  dc {vdd+tracking_l} ac {ac_l} sin({vdd+tracking_l} {ripple_l} {ripple_f})
 vsupm bm  0  dc {vddm+tracking_m} ac {ac_m} sin({vddm+tracking_m} {ripple_m} {ripple_f})
 vsuph bh  0  dc {vddh+tracking_h} ac {ac_h} sin({vddh+tracking_h} {ripple_h} {ripple_f})
+rdampl bl pl 50
+rdampm bm pm 50
+rdamph bh ph 50
+rdampg 0 pg 50
 lpkgl bl  pl 0.25n
 rpkgl pl  vddl 0.1
 lpkgm bm  pm 0.25n
@@ -76,6 +83,10 @@ vramph bh 0 pwl(0 0 {0.1*ramp} {0.1*vddh + (tracking==1 ? 0.01645 : 0)}
 + {0.6*ramp} {0.6*vddh + (tracking==1 ? 0.05355 : 0)} {0.7*ramp} {0.7*vddh + (tracking==1 ? 0.04745 : 0)}
 + {0.8*ramp} {0.8*vddh + (tracking==1 ? 0.03739 : 0)} {0.9*ramp} {0.9*vddh + (tracking==1 ? 0.02445 : 0)}
 + {ramp} {vddh + (tracking==1 ? 0.01000 : 0)})
+rdampl bl pl 50
+rdampm bm pm 50
+rdamph bh ph 50
+rdampg 0 pg 50
 lpkgl bl  pl 0.25n
 rpkgl pl  vddl 0.1
 lpkgm bm  pm 0.25n

@@ -27,7 +27,10 @@ design carries (or why there is none) and the bench that covers it.
      - serious
      - Break-before-make: the releasing inner source moves first and pre-pulls
        OUT by reverse conduction. Ties hold X at VDDM and Y at VDDL. The mid
-       signal is timed against OUT.
+       signal is timed against OUT. The stack bench still reads 1.98 V at tt
+       and 2.05 V at ff_cold, because P1 and M1 have the same floor at their
+       own turn-on (``doc/failures.rst``, note 6), so ``stress_data`` stays
+       pending.
      - ``stack`` bench at tt and ff_cold, ``stress_data``, ``stress_static``
    * - 2
      - A CML swing through a coupling divider is below the flip level of a
@@ -48,7 +51,9 @@ design carries (or why there is none) and the bench that covers it.
      - serious
      - The input stage is held static until the converters are awake. A
        resistive DC keeper drives each latch's set and reset gates from the
-       domain below, so a disagreeing latch is healed whenever the input holds.
+       domain below (the mid latch from dp and dn, the high latch from the mid
+       latch), so a disagreeing latch is healed within nanoseconds whenever
+       the input holds.
      - ``stress_powerup``, ``stress_powerup_static``, ``stress_static``
        (2 us hold from a disagreeing mid latch)
    * - 5
@@ -70,8 +75,10 @@ design carries (or why there is none) and the bench that covers it.
      - Each domain path has about 250 ps of rail-sensitive delay, so 50 mV of
        ripple adds 7 to 10 ps of jitter.
      - serious
-     - Converters and predrivers run from RC-filtered rails at or below
-       150 MHz. Only the final buffers and stacks use the package rails.
+     - The converters run from RC-filtered domains (4 ohm and 152 pF, 260 MHz).
+       The predrivers were moved back to the package rails, because bursts
+       sagged the filtered spans and lost bits (``doc/failures.rst``, note 5).
+       The ripple rows are pending.
      - ``ripple_jitter`` for each rail at every corner
    * - 8
      - Ripple on the input buffer's tail moves the CML swing and the latch
@@ -85,7 +92,8 @@ design carries (or why there is none) and the bench that covers it.
        PRBS7 transition gives 75 to 200 mV of self-noise.
      - serious
      - Thin-oxide MOS decoupling of 150 pF in each domain, a third of it behind
-       a damping resistor, and 29 pF of MIM from VDDH to ground.
+       a damping resistor, and 29 pF of MIM from VDDH to ground. The input
+       buffer carries 45 pF of its own, damped.
      - ``jitter``, ``stress_data``, ``ripple_jitter``, ``noise_*_mv`` of the
        eye bench
    * - 10
@@ -93,14 +101,17 @@ design carries (or why there is none) and the bench that covers it.
        is near triode at 0.8 V common mode.
      - serious
      - The CMOS stage only needs the CML swing to exceed its sensitivity.
-       Common mode 0.8 and 1.0 V is a crossing run outside CI.
+       Common mode 0.8 and 1.0 V is a crossing run outside CI, not run yet
+       (pending). The eye fails at ss_hot and ss_cold, where the buffer drops
+       single bits (``doc/failures.rst``, note 9).
      - ``data`` at ss_cold, the recorded common-mode crossings
    * - 11
      - A ramp bench at the eye's 1 ps step takes hours, and CI exceeds its
        budget with the extracted core.
      - serious
-     - Ramp benches use a 2 ns maximum step outside the data burst. The ripple
-       rows run one rail a point. Core fingers are about 10 um.
+     - Ramp benches toggle the input through the ramp only and use a 0.5 ns
+       maximum step outside the data burst. The ripple rows run one rail a
+       point. The core is not drawn yet.
      - CI run time, ``doc/cpu.rst``
    * - 12
      - A fixed open-circuit source puts 314 mV or 284 mV at the pads at the
@@ -127,30 +138,35 @@ what was found when each was checked against the circuit.
    * - 1
      - A keeper driven by a 100 ns filtered copy of the low latch flips the
        mid and high latches back after a long hold and one edge.
-     - The keeper has no filter memory. It is a resistive path from the
-       domain below, so its drive changes with the input at once.
-     - ``stress_static`` (2 us hold), ``converter`` bench
+     - Already handled. The keeper has no filter memory. It is a resistive
+       path from the domain below, so its drive changes with the input at
+       once. The static bench holds the input for 2 us, sends one edge and
+       holds 200 ns more, in both directions, and reads the held state.
+     - ``stress_static`` (cases 6 and 7), ``converter`` bench
    * - 2
      - Source-tied wells of P1 and M1 forward-bias their drain junctions on
        every edge.
-     - P1's n-well is tied to VDDH and M1's p-well to ground. Every data bench
-       prints the largest junction forward bias (``forward_v``).
-     - ``forward_v`` of the eye and stack benches
+     - Fixed. P1's n-well is tied to VDDH and M1's p-well to ground. Every
+       data bench prints the largest junction forward bias, and the project's
+       row ``forward_data`` holds it under 0.4 V during data.
+     - ``forward_data``, ``forward_v`` of the other benches
    * - 3
      - The binding rows are judged on the schematic core.
-     - The core is not drawn yet. The layout and its extracted netlist in
-       every whole-circuit bench stand in the pending list.
-     - ``signoff/pending``
+     - Not built yet. The core is not drawn. The layout, and its extracted
+       netlist in every whole-circuit bench, stand in the pending list.
+     - ``signoff/pending`` (layout)
    * - 4
      - Subtracting two peak-to-peak jitter figures of one pattern can hide the
        ripple's effect.
-     - Added jitter compares each edge with the same edge of the reference run,
-       and eye loss applies the worst per-bit voltage change to the reference
-       opening.
+     - Fixed. Added jitter compares each edge with the same edge of the
+       reference run, and eye loss applies the worst per-bit voltage change to
+       the reference opening.
      - ``ripple_jitter``, ``ripple_eye_loss``, ``tests/test_ripple.py``
    * - 5
      - An enable released in mid-bit makes a runt that flips the mid latch
        alone.
-     - The DC keeper turns a flipped latch back within the bit, and the
-       power-up bench sends data at full rate across the release.
-     - ``stress_powerup``
+     - Still open. The DC keeper turns a flipped latch back within
+       nanoseconds, and the power-up bench sends data at full rate across the
+       release, but at one phase only. A sweep of the release through one bit
+       is listed as pending (enable_phase).
+     - ``stress_powerup``, ``signoff/pending``

@@ -62,3 +62,37 @@ the span plus a threshold (about 1.65 V) across it, and M1 mirrors this. The
 ties and break-before-make address M2 and P2 but not this onset. The row
 ``stress_data`` stays pending with its figure until a mechanism that moves X
 and Y before the inner sources is added.
+
+7. Timestep too small at the enable's release
+=============================================
+
+Two of the first five mismatch samples of the ramp bench stopped with
+"timestep too small" at the moment the input buffer's enable released, so
+their figures were missing. The enable's last inverters switched about 1.4 pF
+of gating devices in a few picoseconds, which turned the whole output stage
+of the buffer on in one step. Neither 50 ohm across each package inductor nor
+ngspice's rshunt option cured it. The two inverters are now small, so en and
+enb take about 1 ns, and the failing samples run through the release. The
+50 ohm stays in the fixture as the bond wires' loss at high frequency.
+
+8. Ripple on a rail loses bits
+==============================
+
+With 50 mV pp of 1.1 GHz at the die on VDDL, the tt eye lost 7 of 127 bits
+(1 on VDDM), where the reference run lost none. The predrivers run from the
+package rails (note 5), and the reference eye opens only 0.62 V, so a few
+picoseconds of ripple-driven delay close it. The ripple rows stay pending
+until the eye itself is open with margin.
+
+9. Input buffer loses single bits at the slow corners
+=====================================================
+
+At ss_hot the eye bench shows no eye: dp and dn miss single bits after long
+runs, while the converters follow whatever dp gives them. The buffer's seven
+inverter stages with cross-coupled pairs add about 330 ps of delay at ss, and
+the pairs' hysteresis swallows a short pulse. A rework with a pmos-loaded
+first stage and four plain inverters passed single bits at all four corners in
+its block bench (smallest pulse 1.21 V high and 81 ps wide at ss_hot), but the
+whole eye at ss_hot still slipped bits with VDDL sagging to 1.11 V, and the
+power at tt rose to 111.5 mW, above the specification's 110 mW. It was not
+taken. The data row stays pending at the slow corners.

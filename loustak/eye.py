@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .rawfile import checked
+
 
 class EyeError(Exception):
     """An eye that cannot be measured."""
@@ -105,15 +107,7 @@ def analyse(time, signal, sent, period, first, settle=0, phase=None, latency=Non
 # ------------------------------------------------------------------------------
 
 def _checked(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise EyeError("time and signal must be 1-D arrays of one length, 2 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise EyeError("time or signal holds NaN or infinite values")
-    if np.any(np.diff(time) < 0):
-        raise EyeError("time axis is not monotonic")
-    return time, signal
+    return checked(time, signal, EyeError)
 
 
 def _covered(time, window, grid):

@@ -4,19 +4,12 @@
 
 import numpy as np
 
-from .rawfile import WaveformError
+from .rawfile import WaveformError, checked
 
 
 def window(time, values, start, stop):
     """Samples inside [start, stop], with the ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise WaveformError("time and values must be 1-D arrays of one length, 2 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise WaveformError("time or values hold NaN or infinite values")
-    if np.any(np.diff(time) < 0):
-        raise WaveformError("time axis is not monotonic")
+    time, values = checked(time, values)
     if not start <= stop:
         raise ValueError(f"window start {start} is after its stop {stop}")
     if start < time[0] or stop > time[-1]:

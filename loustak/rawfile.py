@@ -46,6 +46,20 @@ class Waveforms:
         return key == "time" or key in self.vectors
 
 
+def checked(time, values, error=None):
+    """Both arrays as float, one-dimensional, of one length, finite, on a rising time axis."""
+    error = error or WaveformError
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise error("time and values must be 1-D arrays of one length, 2 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise error("time or values hold NaN or infinite values")
+    if np.any(np.diff(time) < 0):
+        raise error("time axis is not monotonic")
+    return time, values
+
+
 def read(path):
     """First plot of an ngspice raw file, binary or ascii, real data only.
 

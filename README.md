@@ -23,7 +23,31 @@ and the CPU time of each bench in `doc/cpu.rst`.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (kind models in sign-off), with
+junction areas and estimated wire loads, from runs of
+`signoff sim signoff/loustak.toml BENCH` on this commit's cells at the locked
+corners. The specification binds them on the extracted core, which is not
+drawn yet, so none of them is a sign-off figure. Rows not met stand in
+`signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Bit errors, 127 bits of PRBS7 | 0 | 0 | no eye | 43 | 0 | met at tt only |
+| Eye-centre swing (V) | at least 6.0 | 5.72 | no eye | 1.56 | 7.76 | pending |
+| Vertical eye opening (V) | at least 4.5 | 0.69 | no eye | -6.91 | 7.05 | pending |
+| Total jitter (ps) | at most 12 | 70.3 | no eye | no eye | 23.1 | pending |
+| Worst device voltage, data (V) | at most 1.5 | 2.01 | 1.90 | 1.99 | 2.05 | pending |
+| Worst device voltage, held states (V) | at most 1.32 | 1.24 | 1.18 | 1.18 | 1.30 | met |
+| Worst device voltage, power-up (V) | at most 1.5 | PU_TT | PU_SH | PU_SC | PU_FF | pending |
+| Held state after power-up (V) | at most 1.32 | PUS_TT | PUS_SH | PUS_SC | PUS_FF | PUS_STATUS |
+| Power (mW) | at most 110 at tt | 108.7 | | | | met |
+| Largest junction forward bias, data (V) | at most 0.4 (project row) | 0.19 | 0.12 | 0.14 | 0.14 | met |
+
+Ten mismatch samples at tt give MISMATCH. With 50 mV pp of 1.1 GHz ripple on
+VDDL at tt the eye loses 7 bits (1 on VDDM), so the ripple rows have no figure
+yet. The Verilog-A model is not built. The stack bench, which drives the
+output core from its predrivers alone, reads 1.98 V at tt and 2.05 V at
+ff_cold, against 1.5 V (`doc/failures.rst`, note 6).
 
 ![PRBS7 eye at 10 Gb/s, typical corner, schematic](doc/figures/eye_tt.png)
 

@@ -141,18 +141,19 @@ xtripn1 triggern timer vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtripn2 trigger timer triggern vss sg13_lv_nmos w=0.5u l=0.13u
 xtripn3 triggern trigger vddl vss sg13_lv_nmos w=1u l=0.13u     $ sets the high threshold
 
-* The last two inverters are small on purpose, so that en and enb take about
-* 1 ns and the gating devices turn the output stage on gradually. A release in
+* The last two inverters are small and long on purpose, so that en and enb
+* take a few nanoseconds and the gating devices turn the output stage on
+* gradually. A release in
 * a few picoseconds made ngspice stop with a timestep too small in some
 * mismatch samples. A converter that a slow release leaves half kicked is
 * turned back by its DC keeper.
-xreadyn ready trigger vss vss sg13_lv_nmos w=1u l=0.13u         $ drives wait only
+xreadyn ready trigger vss vss sg13_lv_nmos w=1u l=0.13u         $ fan-out of 3 up to the gating devices
 xreadyp ready trigger vddl vddl sg13_lv_pmos w=2u l=0.13u
 xwaitn wait ready vss vss sg13_lv_nmos w=3u l=0.13u
 xwaitp wait ready vddl vddl sg13_lv_pmos w=6u l=0.13u
-xenn en wait vss vss sg13_lv_nmos w=1u l=0.13u                  $ 0.4 pF of gating devices, about 1 ns
-xenp en wait vddl vddl sg13_lv_pmos w=2u l=0.13u
-xenbn enb en vss vss sg13_lv_nmos w=3u l=0.13u                 $ 1 pF of gating devices, about 1 ns
-xenbp enb en vddl vddl sg13_lv_pmos w=6u l=0.13u
+xenn en wait vss vss sg13_lv_nmos w=0.5u l=1u                  $ 0.4 pF of gating devices, a few ns
+xenp en wait vddl vddl sg13_lv_pmos w=1u l=1u
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=1u                 $ 1 pF of gating devices, a few ns
+xenbp enb en vddl vddl sg13_lv_pmos w=1u l=1u
 
 .ends input_buffer

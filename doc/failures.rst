@@ -71,8 +71,10 @@ Two of the first five mismatch samples of the ramp bench stopped with
 their figures were missing. The enable's last inverters switched about 1.4 pF
 of gating devices in a few picoseconds, which turned the whole output stage
 of the buffer on in one step. Neither 50 ohm across each package inductor nor
-ngspice's rshunt option cured it. The two inverters are now small, so en and
-enb take about 1 ns, and the failing samples run through the release. The
+ngspice's rshunt option cured it. With the two inverters ten times smaller
+one power-up case at ss_cold still stopped. They are now 0.5 to 1 um wide and
+1 um long, so en and enb take a few nanoseconds, and every power-up and
+mismatch run goes through the release. The
 50 ohm stays in the fixture as the bond wires' loss at high frequency.
 
 8. Ripple on a rail loses bits

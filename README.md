@@ -38,16 +38,20 @@ drawn yet, so none of them is a sign-off figure. Rows not met stand in
 | Total jitter (ps) | at most 12 | 70.3 | no eye | no eye | 23.1 | pending |
 | Worst device voltage, data (V) | at most 1.5 | 2.01 | 1.90 | 1.99 | 2.05 | pending |
 | Worst device voltage, held states (V) | at most 1.32 | 1.24 | 1.18 | 1.18 | 1.30 | met |
-| Worst device voltage, power-up (V) | at most 1.5 | PU_TT | PU_SH | PU_SC | PU_FF | pending |
-| Held state after power-up (V) | at most 1.32 | PUS_TT | PUS_SH | PUS_SC | PUS_FF | PUS_STATUS |
+| Worst device voltage, power-up (V) | at most 1.5 | 1.99 | 1.88 | 1.93 | 2.15 | pending |
+| Held state after power-up (V) | at most 1.32 | 1.22 | 1.16 | 1.16 | 1.28 | met |
 | Power (mW) | at most 110 at tt | 108.7 | | | | met |
 | Largest junction forward bias, data (V) | at most 0.4 (project row) | 0.19 | 0.12 | 0.14 | 0.14 | met |
 
-Ten mismatch samples at tt give MISMATCH. With 50 mV pp of 1.1 GHz ripple on
-VDDL at tt the eye loses 7 bits (1 on VDDM), so the ripple rows have no figure
+Ten mismatch samples at tt give 1.81 to 1.94 V during the ramp and data burst
+(pending) and 1.20 V in the held state (met). With 50 mV pp of 1.1 GHz ripple
+on VDDL at tt the eye lost 7 bits (1 on VDDM), in a run made before the
+package's 50 ohm loss resistors were added, so the ripple rows have no figure
 yet. The Verilog-A model is not built. The stack bench, which drives the
 output core from its predrivers alone, reads 1.98 V at tt and 2.05 V at
 ff_cold, against 1.5 V (`doc/failures.rst`, note 6).
+
+The eye below is the tt run of the table, drawn by `make eye`.
 
 ![PRBS7 eye at 10 Gb/s, typical corner, schematic](doc/figures/eye_tt.png)
 

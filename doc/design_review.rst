@@ -28,7 +28,7 @@ design carries (or why there is none) and the bench that covers it.
      - Break-before-make: the releasing inner source moves first and pre-pulls
        OUT by reverse conduction. Ties hold X at VDDM and Y at VDDL. The mid
        signal is timed against OUT. The stack bench still reads 1.98 V at tt
-       and 2.05 V at ff_cold, because P1 and M1 have the same floor at their
+       and 2.05 V at ff_cold (schematic, ``signoff sim`` of bench stack), because P1 and M1 have the same floor at their
        own turn-on (``doc/failures.rst``, note 6), so ``stress_data`` stays
        pending.
      - ``stack`` bench at tt and ff_cold, ``stress_data``, ``stress_static``

@@ -62,11 +62,8 @@ def devices_of(folder, prefix):
 # ------------------------------------------------------------------------------
 
 def crossings(time, signal, level):
-    above = signal >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    before, after = signal[index], signal[index + 1]
-    moments = time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
-    return moments, np.where(above[index + 1], 1, -1)
+    """Crossings of a level, with direction +1 rising and -1 falling."""
+    return eye.crossings(time, np.asarray(signal) - level)
 
 
 def report_stress(waves, devices, start, stop, name="stress_v"):
@@ -120,14 +117,11 @@ def edge_times(time, signal, low, high):
     t20, d20 = crossings(time, signal, low + 0.2 * swing)
     t80, d80 = crossings(time, signal, low + 0.8 * swing)
     rises, falls = [], []
-    for moment, direction in zip(t20, d20):
-        later = t80[(t80 > moment) & (d80 == direction)] if direction > 0 else None
-        if direction > 0 and len(later) and later[0] - moment < 200e-12:
-            rises.append(later[0] - moment)
-    for moment, direction in zip(t80, d80):
-        later = t20[(t20 > moment) & (d20 == direction)] if direction < 0 else None
-        if direction < 0 and len(later) and later[0] - moment < 200e-12:
-            falls.append(later[0] - moment)
+    for found, starts, ends in ((rises, t20[d20 > 0], t80[d80 > 0]), (falls, t80[d80 < 0], t20[d20 < 0])):
+        for moment in starts:
+            later = ends[ends > moment]
+            if len(later) and later[0] - moment < 200e-12:
+                found.append(later[0] - moment)
     if not rises or not falls:
         raise BenchError("no full edge found")
     return float(np.mean(rises)), float(np.mean(falls))

@@ -7,8 +7,7 @@
 * releases (the first rising edge on dp). A second run holds the input low after
 * the ramp and sends 64 bits of PRBS7 at 10 Gb/s from 3 ns before that moment,
 * then holds the last bit for 300 ns, at whose end the held state is read.
-* The pads see 150 mV pp, half the eye bench's swing, which is the harder
-* case for the input buffer while it wakes.
+* The pads see 150 mV pp, half the eye bench's swing.
 .include fixture.spice
 .include ../cells/loustak.spice
 .include patterns/prbs7_64bit.spice

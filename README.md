@@ -45,9 +45,11 @@ drawn yet, so none of them is a sign-off figure. Rows not met stand in
 
 Ten mismatch samples at tt give 1.81 to 1.94 V during the ramp and data burst
 (pending) and 1.20 V in the held state (met). With 50 mV pp of 1.1 GHz ripple
-on VDDL at tt the eye lost 7 bits (1 on VDDM), in a run made before the
-package's 50 ohm loss resistors were added, so the ripple rows have no figure
-yet. The Verilog-A model is not built. The stack bench, which drives the
+at the die, the tt eye loses 7 bits with it on VDDL and 1 on VDDM, so those
+points have no added jitter. On VDDH it keeps every bit but adds 12.7 ps and
+loses 70% of its opening. At ff_cold the added jitter is 24.6, 3.0 and 5.4 ps
+and the eye loss 28, 5.7 and 3.6% (VDDL, VDDM, VDDH). These ripple figures are
+from the sign-off run of `.ci/run`, schematic. The Verilog-A model is not built. The stack bench, which drives the
 output core from its predrivers alone, reads 1.98 V at tt and 2.05 V at
 ff_cold, against 1.5 V (`doc/failures.rst`, note 6).
 

@@ -8,9 +8,9 @@
 * rising node lagged by 65 to 100 ps.
 *
 * coupling is the side of each square MIM. It sets the kick ratio
-* C/(C+Cgate), which must equal the keeper's k of the same domain:
-* 5.2u in the mid and high domains (k = 0.40), 7.75u in the low domain
-* (k = 0.63).
+* C/(C+Cgate), which is kept near the keeper's k of the same domain:
+* 6.4u in the mid and high domains (k = 0.40), 9.5u in the low domain
+* (k = 0.63), with 16u set and reset devices.
 
 .subckt level_converter inp inn setg resetg q qb lo hi coupling=6.4u
 
@@ -23,8 +23,8 @@ xcreset resetg inn cap_cmim w={coupling} l={coupling}  $ same as xcset
 * ------------------------------------------------------------------------------
 * Set and reset devices
 * ------------------------------------------------------------------------------
-xsetn   qb setg   lo lo sg13_lv_nmos w=16u l=0.13u ng=4  $ 25 ps fall into 15 fF with the gate only 0.2 V over threshold
-xsetp   qb setg   hi hi sg13_lv_pmos w=16u l=0.13u ng=4  $ rise matches xsetn's fall, about 1 V of drive at the off level
+xsetn   qb setg   lo lo sg13_lv_nmos w=16u l=0.13u ng=4  $ drives the seven-stage predriver's first stage within a bit
+xsetp   qb setg   hi hi sg13_lv_pmos w=16u l=0.13u ng=4  $ as wide as xsetn, since its rising edge lagged at 7u
 xresetn q  resetg lo lo sg13_lv_nmos w=16u l=0.13u ng=4  $ same as xsetn
 xresetp q  resetg hi hi sg13_lv_pmos w=16u l=0.13u ng=4  $ same as xsetp
 

@@ -211,9 +211,9 @@ def ripple_bench(folder):
     figure("rippled_opening_v", rippled.opening, "V")
     # A rippled run that loses or gains an edge has no per-edge jitter, so both
     # figures are left out and their rows fail.
-    lost = set(reference.edges) ^ set(rippled.edges)
+    lost = ripple.edges_apart(reference.edges, rippled.edges)
     if lost:
-        note(f"the rippled run differs from the reference at edges {sorted(lost)}: no added jitter or eye loss")
+        note(f"the rippled run differs from the reference at edges {lost}: no added jitter or eye loss")
         return
     figure("added_jitter_ps", ripple.added_jitter(reference.edges, rippled.edges) * 1e12, "ps")
     figure("eye_loss_pct", ripple.eye_loss(reference, rippled) * 100, "%")

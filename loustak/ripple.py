@@ -5,11 +5,16 @@
 import math
 
 
+def edges_apart(reference_edges, rippled_edges):
+    """The edges that only one of the two runs has, sorted."""
+    return sorted(set(reference_edges) ^ set(rippled_edges))
+
+
 def added_jitter(reference_edges, rippled_edges):
     """Peak-to-peak shift of each edge against the same edge of the reference run."""
     if not reference_edges:
         raise ValueError("reference run has no edges")
-    if set(reference_edges) != set(rippled_edges):
+    if edges_apart(reference_edges, rippled_edges):
         only_reference = sorted(set(reference_edges) - set(rippled_edges))
         only_rippled = sorted(set(rippled_edges) - set(reference_edges))
         raise ValueError(f"edge sets differ (reference only {only_reference[:8]}, "

@@ -7,7 +7,7 @@ import pytest
 from conftest import FIRST, PERIOD, nrz
 from loustak.eye import Eye, analyse
 from loustak.prbs import prbs
-from loustak.ripple import added_jitter, eye_loss
+from loustak.ripple import added_jitter, edges_apart, eye_loss
 
 SETTLE = 16
 SENT   = prbs(7, SETTLE + 127)
@@ -110,3 +110,11 @@ def test_rippled_runs_against_reference():
     sagged = analyse(time, signal, SENT, PERIOD, FIRST, settle=SETTLE,
                      phase=reference.phase, latency=reference.latency)
     assert eye_loss(reference, sagged) == pytest.approx((0.45 + 0.15) / 6.0, abs=1e-12)
+
+
+def test_edges_apart_in_both_orders():
+    reference = {1: 0.0, 2: 1.0, 5: 2.0}
+    rippled = {1: 0.0, 3: 1.0, 5: 2.0}
+    assert edges_apart(reference, rippled) == [2, 3]
+    assert edges_apart(rippled, reference) == [2, 3]
+    assert edges_apart(reference, dict(reference)) == []

@@ -79,6 +79,7 @@ $(PRBS15_RUNS): prbs15_%: model
 # ------------------------------------------------------------------------------
 CROSSING_BENCHES := input_buffer converter stack
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_fast_passives
+TYPICAL_CORNERS  := tt_hot_high,tt_hot,tt_low,tt_cold_low
 
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/results.txt
@@ -88,6 +89,8 @@ crossings:
 	done
 	signoff sim benches/crossings.toml input_buffer --corner tt --samples 0 --at vcm=0.8,1.0 -j 2 --out build/crossings/common_mode \
 	    | grep "^input_buffer " >> build/crossings/results.txt || echo "input_buffer common mode: no figures" >> build/crossings/results.txt
+	signoff sim benches/crossings.toml eye --corner $(TYPICAL_CORNERS) --samples 0 -j 4 --out build/crossings/typical_eye \
+	    | grep "^eye " >> build/crossings/results.txt || echo "eye at typical process: no figures" >> build/crossings/results.txt
 	@cat build/crossings/results.txt
 
 RELEASE_CORNERS ?= tt,ff_cold

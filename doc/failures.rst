@@ -596,3 +596,50 @@ card, which stays through a reset. The eye bench's file at tt fell from
 475 MB to 71 MB and the converter's second file to 3.8 MB, with every figure
 unchanged to the last printed digit (``signoff sim`` of each bench at tt).
 ``.ci/run`` now prints the free disk before and after the sign-off runs.
+
+40. Input buffer pulses narrowed at the high rail limit
+=======================================================
+
+At typical process with the rails at 1.26, 2.52 and 3.78 V and 85 C the eye
+loses 11 of 127 bits in both PRBS7 periods, with 5.45 V of swing and an
+opening of -4.85 V (``signoff sim benches/crossings.toml eye --corner
+tt_hot_high``, output core extracted). The chain itself is not the cause.
+The converter bench at the same corner, which drives dp and dn from a 35 ohm
+source, misses no edge and keeps its kick margin. dp and dn, however, reach
+the converters with their isolated high pulses cut to 66 and 46 ps, so each
+converter's q and qb stay high too long and the predrivers drop the isolated
+lows that follow.
+
+The error starts at the first inverters. Their trip point rises with VDDL
+faster than the conversion stage's slow rise (75 ps from 0.3 to 0.9 V), and
+the CMOS taper after them widens any pulse error it is given. The rail, not
+the temperature, sets it. onep's shortest high and low pulses are 101 and
+87 ps at tt, 101 and 85 ps at 85 C with nominal rails, and 113 and 77 ps at
+1.26 V and 27 C. These figures, and the widths below, are from development
+runs of the input buffer alone on PRBS7 with every node saved, which the
+project does not keep.
+
+41. Typical high rail, attempt 1: cross-coupled input buffer sides
+==================================================================
+
+Both sides narrow their high pulses, so at each edge one side is late and
+the other early by the same amount, and cross-coupled inverters between the
+two sides pull those edges together. Pairs of 3/5 um at the first inverters
+and 10/22 um at the fifth stage left the shortest pulse of dp and dn at 79 ps
+at tt_hot_high, 74 ps at tt and 90 ps at ff_cold. The eye at tt_hot_high then
+had no bit error (6.12 V of swing, 2.94 V open), and tt kept none, but at tt
+the opening fell from 2.23 to 1.77 V and one judged edge found no crossing,
+so the eye had no jitter (``signoff sim benches/crossings.toml eye --corner
+tt,tt_hot_high``). The whole sign-off run of that circuit (``.ci/run`` on a
+clean clone) failed. The eye and eye_fast benches found no operating point
+at ss_hot ("timestep too small"), so forward_data had no value there, the
+noise bench gave no estimate at two corners, and the model bench stopped on
+the transistors' missing jitter at tt. The change was taken back.
+
+Stronger pairs add hysteresis. A 14/31 um pair at the fourth stage cut dp's
+high pulses to 39 ps at tt_hot_high. A pair at the first inverters alone,
+5/7 um, left 62 ps low pulses on dn at tt, and a pair at the fifth stage
+alone, 13/28 um, left 60 ps high pulses on dn at tt_hot_high. A cross-coupled
+PMOS lift on the conversion stage lost edges with the rails at their low
+limit and 0 C, and a larger conversion-stage tail or PMOS loads gated from
+the pad pair's tail lost edges at tt (input buffer probe runs).

@@ -7,11 +7,16 @@ Loustak runs outside CI
 
 ``make crossings`` runs each block's shortest bench once at the crossings
 that the specification's ranges allow, and the input buffer bench at the
-ends of the input common-mode range. The corners are defined in
-``benches/crossings.toml``: ``ff_hot_low`` is ff at 85 C with the rails at
-0.95 and the passives at their slow extreme, ``ss_cold_fast_passives`` is ss
-at 0 C with the rails at 0.95 and the passives at their fast extreme, and
-``ss_cold`` is the locked corner. Every figure is from the schematic.
+ends of the input common-mode range. It also runs the whole driver's eye
+bench at typical process with every rail at its high limit and 85 C
+(``tt_hot_high``), at nominal rails and 85 C (``tt_hot``), and with every
+rail at its low limit at 27 C (``tt_low``) and 0 C (``tt_cold_low``). The
+corners are defined in ``benches/crossings.toml``: ``ff_hot_low`` is ff at
+85 C with the rails at 0.95 and the passives at their slow extreme,
+``ss_cold_fast_passives`` is ss at 0 C with the rails at 0.95 and the
+passives at their fast extreme, and ``ss_cold`` is the locked corner. Every
+block bench figure is from the schematic, and the eye runs simulate the
+output core extracted.
 
 The table below gives the main figures of one run of ``make crossings`` on
 this commit's cells.
@@ -61,9 +66,18 @@ this commit's cells.
    * - stack
      - ss_cold_fast_passives
      - fails: 1.65 V, swing 3.43 V
+   * - eye
+     - tt_hot_high
+     - fails: 11 of 127 bits lost in both PRBS7 periods, swing 5.45 V,
+       opening -4.85 V (one run of ``signoff sim benches/crossings.toml eye
+       --corner tt_hot_high``)
 
 The input buffer works only near the typical and fast-cold corners with the
-pads' common mode at 0.9 V (``doc/failures.rst``, notes 24 and 27). Its
+pads' common mode at 0.9 V (``doc/failures.rst``, notes 24 and 27). The eye at ``tt_hot_high`` loses
+bits because the input buffer narrows the high pulses of dp and dn there
+(note 40). The eye runs at ``tt_hot``, ``tt_low`` and ``tt_cold_low`` have
+not finished on these cells: started beside a whole sign-off run, each
+reached signoff's 30 minute limit, so the table has no row for them. Its
 crossings and the slow mid path are listed in ``signoff/pending``. No block
 was mended after these runs.
 

@@ -61,12 +61,15 @@ times it sinks current.
 | Random jitter estimated from `.noise` (fs rms) | at most 400 (project row) | 41.6 | 47.3 | 42.3 | 35.9 | met |
 | Model opening against the transistors (%) | at most 8 at tt | 14.5 | | | | pending |
 
-At typical process the eye makes bit errors with every rail at its low limit
-(1.14, 2.28 and 3.42 V) at 0 C and at 27 C, at nominal rails and 85 C, in six
-of ten mismatch samples at nominal conditions, and in a 32-bit burst after a
-power-up whose rails settle 10 mV apart. The cause is the one listed for the
-swing and opening rows. The bit-error row is therefore met at typical
-process only at nominal rails and 27 C without mismatch.
+At typical process with every rail at its high limit (1.26, 2.52 and
+3.78 V) and 85 C the eye loses 11 of 127 bits in both PRBS7 periods, because
+the input buffer narrows the high pulses of dp and dn as VDDL rises
+(`make crossings`, `doc/failures.rst` note 40). On the earlier cells the
+typical eye also made bit errors with every rail at its low limit at 0 C and
+27 C, at nominal rails and 85 C, in six of ten mismatch samples and after a
+power-up whose rails settle 10 mV apart. Those cases have not been rerun on
+these cells. The bit-error row is met at typical process only at nominal
+rails and 27 C without mismatch.
 
 Power is read over the second whole PRBS7 period of the eye bench, bits 143
 to 269, once the rail currents have settled: 8.17 mW from VDDL, 5.36 mW from

@@ -73,13 +73,13 @@ this commit's cells.
        --corner tt_hot_high``)
 
 The input buffer works only near the typical and fast-cold corners with the
-pads' common mode at 0.9 V (``doc/failures.rst``, notes 24 and 27). The eye at ``tt_hot_high`` loses
-bits because the input buffer narrows the high pulses of dp and dn there
-(note 40). The eye runs at ``tt_hot``, ``tt_low`` and ``tt_cold_low`` have
-not finished on these cells: started beside a whole sign-off run, each
-reached signoff's 30 minute limit, so the table has no row for them. Its
-crossings and the slow mid path are listed in ``signoff/pending``. No block
-was mended after these runs.
+pads' common mode at 0.9 V (``doc/failures.rst``, notes 24 and 27). Its
+crossings and the slow mid path are listed in ``signoff/pending``. The eye at
+``tt_hot_high`` loses bits because the input buffer narrows the high pulses
+of dp and dn there (note 40), and that case is listed too. The eye runs at
+``tt_hot``, ``tt_low`` and ``tt_cold_low`` have not finished on these cells:
+started beside a whole sign-off run, each reached signoff's 30 minute limit,
+so the table has no row for them. No block was mended after these runs.
 
 2. Enable release sweep
 =======================

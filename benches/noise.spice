@@ -61,9 +61,11 @@ rforce force  input 1t noisy=0
 * ------------------------------------------------------------------------------
 * Rails, pads, driver and modulator
 * ------------------------------------------------------------------------------
-* 25 ps edges 200 ps apart from 0.1 ns, judged from 0.35 ns. The DC values
-* hold the data low, as at the start of the transient, and held = 0 balances
-* the pads for the noise of the pair.
+* 25 ps edges 200 ps apart from 0.1 ns, judged from 0.35 ns. The mid delay's
+* output crosses 0.5 ns behind the pads at ss_hot, and the run ends at 1.45 ns
+* so that it crosses twice each way in the judged part. The DC values hold
+* the data low, as at the start of the transient, and held = 0 balances the
+* pads for the noise of the pair.
 xsupply  vddl vddm vddh vss fixture_supply
 vsourcep sourcep 0 dc {vcm-held*va} ac 1 pulse({vcm-va} {vcm+va} 0.1n 25p 25p 175p 400p)
 vsourcen sourcen 0 dc {vcm+held*va} pulse({vcm+va} {vcm-va} 0.1n 25p 25p 175p 400p)
@@ -201,7 +203,7 @@ save padp padn probe_pair probe_front probe_one probe_two probe_three probe_four
 + probe_mid_delay_first probe_mid_delay_second probe_high_predriver_first probe_high_predriver_second
 + xdut.xback.xchain.xconverters.setnh xdut.xback.xchain.xconverters.setph
 + xdut.xback.xchain.xconverters.resetnh xdut.xback.xchain.xconverters.resetph
-tran 1p 1.25n 0 1p
+tran 1p 1.45n 0 1p
 write noise_edges.raw
 alterparam holdcap = 1m
 reset

@@ -35,14 +35,22 @@ xtail tail vss vss rppd w=4u l=2.1u b=0                     $ 150 ohm, 1.9 mA at
 * ------------------------------------------------------------------------------
 * With rppd loads the stage would balance where its NMOS threshold meets the
 * pad pair's common mode, which moves by 0.2 V between corners. PMOS loads
-* with their gates on vss track the NMOS across process and temperature as
-* the next inverter's PMOS does, which holds the balance point within 30 mV
-* of that inverter's trip point at every corner.
+* track the NMOS across process and temperature as the next inverter's PMOS
+* does, which holds the balance point near that inverter's trip point.
+* The pad pair's output common mode follows VDDL one for one, so the pull-down
+* gains on a load whose gate is on vss as the rail rises, and the stage's
+* slow rise falls behind its fall. The loads' gates sit instead at 0.2 V,
+* divided from the pad pair's tail, which the pads' common mode sets and the
+* rail does not, so that the pull-down and the loads grow alike with VDDL.
 xsecondp secondn cmlp second vss sg13_lv_nmos w=24u l=0.13u ng=6   $ pulls to 0.12 V against its load
 xsecondn secondp cmln second vss sg13_lv_nmos w=24u l=0.13u ng=6
-xloadsp secondp vss vcml vcml sg13_lv_pmos w=9u l=0.13u ng=2       $ balance at the trip point, 1.5 mA on
-xloadsn secondn vss vcml vcml sg13_lv_pmos w=9u l=0.13u ng=2
+xloadsp secondp loadbias vcml vcml sg13_lv_pmos w=15.2u l=0.13u ng=4  $ balance at the trip point at tt; wider fails ff_cold ripple, narrower tt_hot
+xloadsn secondn loadbias vcml vcml sg13_lv_pmos w=15.2u l=0.13u ng=4
 xtailsecond second vss vss rppd w=13u l=0.9u b=0                   $ 20 ohm
+
+xbiastop tail loadbias vss rppd w=0.5u l=15.4u b=0                 $ 8 kohm, 10 uA from the tail
+xbiasbottom loadbias vss vss rppd w=0.5u l=38.6u b=0               $ 20 kohm, 0.71 of the tail's 0.28 V
+xbiasdecap loadbias vss cap_cmim w=25u l=25u                       $ 0.9 pF, corner 30 MHz
 
 * ------------------------------------------------------------------------------
 * Conversion taper

@@ -91,34 +91,28 @@ bench gives parameters.
 ===================
 
 The table below sums the time of every run of each bench in the spec check
-of the last whole ``.ci/run`` on a clean clone (this commit's benches, the
-eye bench at 27.9 ns), read from the times of the files in each run folder.
-Runs share eight cores.
+of the last whole ``.ci/run`` on a clean clone (this commit's benches),
+read from the times of the files in each run folder. Runs share eight cores.
 
 =========== ===== ========
 Bench       Runs  CPU min
 =========== ===== ========
-ripple      12    125.9
-converter   14    77.1
-powerup     12    42.6
-mismatch    10    37.1
-eye         4     26.5
-eye_fast    4     20.4
-model       1     12.1
-static      4     10.0
-noise       4     4.3
-core_step   1     0.9
-Total       66    357.0
+ripple      12    31.1
+converter   14    29.4
+powerup     12    18.4
+mismatch    10    14.9
+eye         4     9.5
+static      4     5.9
+model       1     4.8
+eye_fast    4     4.3
+noise       4     2.2
+core_step   1     0.5
+Total       66    121.0
 =========== ===== ========
 
-The whole run took 52 minutes, 45.6 of them in the spec check and 4.7 in the
-faults. Runs slow down when they share the cores: one ripple run at tt took
-5.6 minutes alone on the same machine (``signoff sim signoff/loustak.toml
-ripple --corner tt --at ripple_rail=1``), against 10.5 minutes on average in
-the sign-off run, and the same spec check took 32 minutes in an earlier
-run on a faster machine with the shorter eye bench. With perfect
-packing the spec check needs 45 minutes on eight cores at this run's times.
-A whole run under 30 minutes therefore needs fewer or shorter runs of the
-whole-circuit benches, which would judge fewer bits, corners or samples than
-the rows name, or faster simulation of the extracted core. Neither is done,
-so the ci_time item stays open.
+The whole run took 18.3 minutes, 15.3 of them in the spec check and 2.2 in
+the faults, against the 30 minutes that CI aims at. An earlier whole run of
+nearly the same benches held 357 CPU minutes and took 52 minutes, 45.6 of
+them in the spec check, with each run about three times as long, so the
+time depends on the machine and its load, and where runs are as slow as in
+that one CI exceeds 30 minutes again.

@@ -86,28 +86,28 @@ tt (27 C, nominal rails), ss_hot (85 C) and ss_cold (0 C) with the rails 5%
 low and slow passives, and ff_cold (0 C) with the rails 5% high and fast
 passives. The table below gives each binding row at each corner.
 
-=========================================== ======== ==== ============= ======= =========== =======
-Row                                         Limit    tt   ss_hot        ss_cold ff_cold     Status
-=========================================== ======== ==== ============= ======= =========== =======
-Bit errors, 127 bits of PRBS7               0        0    22            22      0           pending
-Eye-centre swing (V)                        6.0 min  5.61 3.51          3.82    7.53        pending
-Vertical eye opening (V)                    4.5 min  2.23 -6.86         -6.86   6.98        pending
-Total jitter (ps)                           12 max   45.9 none          none    13.2        pending
-Worst device voltage, data (V)              1.5 max  1.85 1.92          1.84    1.77        pending
-Worst device voltage, held states (V)       1.32 max 1.24 1.18          1.18    1.30        met
-Worst device voltage, power-up (V)          1.5 max  2.05 1.78          1.74    1.80        pending
-Held state after power-up (V)               1.32 max 1.22 1.16          1.16    1.28        met
-Added jitter, ripple on VDDL/VDDM/VDDH (ps) 4 max    none 14.6/10.4/4.2 none    9.9/5.4/1.8 pending
-Eye loss, ripple on VDDL/VDDM/VDDH (%)      10 max   none none          none    4.7/3.8/2.0 pending
-Power (mW)                                  110 max  81.3                                   met
-Model opening against transistors (%)       8 max    14.5                                   pending
-=========================================== ======== ==== ============= ======= =========== =======
+=========================================== ======== ==== ============= ======= ============ =======
+Row                                         Limit    tt   ss_hot        ss_cold ff_cold      Status
+=========================================== ======== ==== ============= ======= ============ =======
+Bit errors, 127 bits of PRBS7               0        0    21            22      0            pending
+Eye-centre swing (V)                        6.0 min  5.65 3.52          3.52    7.45         pending
+Vertical eye opening (V)                    4.5 min  2.39 -6.86         -6.86   6.72         pending
+Total jitter (ps)                           12 max   45.8 none          none    15.5         pending
+Worst device voltage, data (V)              1.5 max  1.86 1.95          2.05    1.77         pending
+Worst device voltage, held states (V)       1.32 max 1.24 1.18          1.18    1.30         met
+Worst device voltage, power-up (V)          1.5 max  1.97 1.78          1.75    1.88         pending
+Held state after power-up (V)               1.32 max 1.22 1.16          1.16    1.28         met
+Added jitter, ripple on VDDL/VDDM/VDDH (ps) 4 max    none none          none    13.5/7.8/2.0 pending
+Eye loss, ripple on VDDL/VDDM/VDDH (%)      10 max   none none          none    8.9/6.3/3.3  pending
+Power (mW)                                  110 max  81.5                                    met
+Model opening against transistors (%)       8 max    5.3                                     met
+=========================================== ======== ==== ============= ======= ============ =======
 
 "none" means the run gave no figure: the eye is closed at the slow corners,
-and with ripple the tt and ss_cold eyes lose bits on each rail, so no edge can
-be paired with its reference. At ss_hot, whose eye is closed, the ripple adds
-14.6, 10.4 and 4.2 ps on VDDL, VDDM and VDDH. The power-up row is the worst of three tracking
-cases at each corner. Ten mismatch samples at tt give 1.72 to 2.14 V during
+and with ripple the tt eye loses 3, 1 and 1 bits (VDDL, VDDM, VDDH), so no
+edge can be paired with its reference. The
+power-up row is the worst of three tracking cases at each corner. Ten
+mismatch samples at tt give 1.71 to 1.87 V during
 the ramp and data burst (pending) and 1.20 V in the held state (met). The
 power row is read from the extracted run, whereas the specification states
 it on the schematic. The model row compares the model of section 10 with the
@@ -123,7 +123,7 @@ Largest junction forward bias during data (V)      0.4 max    0.20 (ss_cold)
 Converter edges missed with two thirds of the kick 0          0, also 10 samples
 Mid path lag at the final buffers (ps)             30 min     53.1 (ff_cold)
 Slower output core edge, 20 to 80% (ps)            80 max, tt 73.9
-Random jitter estimated from .noise (fs rms)       400 max    47.3 (ss_hot)
+Random jitter estimated from .noise (fs rms)       400 max    46.6 (ss_hot)
 ================================================== ========== ==================
 
 6. Stretch rows
@@ -135,19 +135,19 @@ run.
 ============================= ======= ===== ====== ======= =======
 Row                           Limit   tt    ss_hot ss_cold ff_cold
 ============================= ======= ===== ====== ======= =======
-Swing at 12.5 Gb/s (V)        6.0 min 4.05  3.32   3.34    6.32
-Opening at 12.5 Gb/s (V)      4.5 min -7.28 -6.86  -6.92   3.81
-Swing at the slow corners (V) 6.5 min       3.51   3.82
+Swing at 12.5 Gb/s (V)        6.0 min 4.03  2.21   3.04    5.97
+Opening at 12.5 Gb/s (V)      4.5 min -7.28 -6.86  -6.87   1.53
+Swing at the slow corners (V) 6.5 min       3.52   3.52
 ============================= ======= ===== ====== ======= =======
 
-At 12.5 Gb/s only ff_cold reaches the swing, and no corner opens to 4.5 V. An
+At 12.5 Gb/s no corner reaches the swing or opens to 4.5 V. An
 80 ps bit is shorter than the output core's 20 to 80% edge at tt plus its
 settling, and the slow corners already lose bits at 10 Gb/s in the input
 buffer. Both rows need the same two things that the binding swing and
 opening rows need: an input buffer that carries lone bits at the slow
 corners, and a stack that engages faster without raising its device
 voltages. The slow-corner swing of 6.5 V needs output edges at ss close to
-those of ff_cold, where the swing is 7.53 V, and an input buffer that keeps
+those of ff_cold, where the swing is 7.45 V, and an input buffer that keeps
 every bit at ss. Neither was attempted beyond the binding rows' attempts.
 
 7. Power, latency and area
@@ -162,13 +162,13 @@ below shows.
 ===== ======== ========================================
 Rail  Power    Note
 ===== ======== ========================================
-VDDL  8.17 mW
-VDDM  5.36 mW  the rail delivers 2.23 mA on average
-VDDH  67.78 mW mostly the modulator load and the stacks
-Total 81.3 mW  against 110 mW
+VDDL  7.99 mW
+VDDM  5.70 mW  the rail delivers 2.38 mA on average
+VDDH  67.79 mW mostly the modulator load and the stacks
+Total 81.5 mW  against 110 mW
 ===== ======== ========================================
 
-The latency from the pads' crossing to the modulator's crossing is 397.5 ps
+The latency from the pads' crossing to the modulator's crossing is 398.8 ps
 at tt (eye bench). The drawn output core measures 146.60 by 286.78 um
 (42,042 um2) and passes DRC and LVS in ``signoff run
 signoff/output_core.toml``. The rest of the IP is not drawn. Its area is
@@ -183,8 +183,8 @@ Output core, drawn                              42,000 um2
 Supply filters, three 4800 um by 10 um MOS caps 173,000 um2
 Rail decoupling, MOS under the 140 um MIM       43,000 um2
 Input buffer rail filters                       48,000 um2
-Converters, keepers, predrivers, input stages   8,000 um2
-Total                                           about 314,000 um2
+Converters, keepers, predrivers, input stages   9,000 um2
+Total                                           about 315,000 um2
 =============================================== =================
 
 The total corresponds to a square of about 560 um, larger than the 300 by
@@ -204,10 +204,10 @@ hold.
 =========== ====================== ====================== ====================== ======================
 Rate (Gb/s) tt                     ss_hot                 ss_cold                ff_cold
 =========== ====================== ====================== ====================== ======================
-10          5.61 / 2.23 / 45.9     22 bit errors          22 bit errors          7.53 / 6.98 / 13.2
-8           7.40 / 6.89 / 14.7     16 bit errors          8 bit errors           7.74 / 7.36 / 7.1, met
-6.25        7.61 / 7.19 / 8.1, met 6.49 / 5.48 / 18.8     6.43 / 5.52 / 16.5     7.77 / 7.57 / 6.3, met
-5           7.51 / 7.20 / 7.5, met 6.72 / 6.49 / 6.7, met 6.77 / 6.54 / 8.9, met 7.82 / 7.56 / 5.0, met
+10          5.65 / 2.40 / 45.8     21 bit errors          22 bit errors          7.45 / 6.72 / 15.5
+8           7.40 / 6.89 / 15.0     21 bit errors          17 bit errors          7.72 / 7.36 / 7.0, met
+6.25        7.61 / 7.19 / 8.2, met 6.42 / 5.40 / 18.9     6.37 / 5.49 / 16.5     7.86 / 7.57 / 6.4, met
+5           7.51 / 7.20 / 7.6, met 6.73 / 6.49 / 8.5, met 6.77 / 6.56 / 9.5, met 7.80 / 7.56 / 5.2, met
 =========== ====================== ====================== ====================== ======================
 
 The highest swept rate that meets the data rows is therefore 6.25 Gb/s at tt,
@@ -233,12 +233,12 @@ jitter.
 =================================== ==== ====== ======= =======
 Figure (fs rms)                     tt   ss_hot ss_cold ff_cold
 =================================== ==== ====== ======= =======
-Estimate, pad pair                  41.6 47.3   42.3    35.9
-of which the pair's transistors     32.4 37.1   32.9    27.9
-of which the rppd loads             18.4 21.5   19.0    15.5
-of which terminations and source    16.8 18.2   16.7    15.3
-Share of rppd noise in the pair (%) 19.6 20.7   20.2    18.7
-Upper bound of the stages behind it 83.6 119.1  105.5   64.9
+Estimate, pad pair                  41.2 46.6   41.6    35.2
+of which the pair's transistors     32.1 36.5   32.4    27.3
+of which the rppd loads             18.2 21.1   18.7    15.2
+of which terminations and source    16.7 17.9   16.5    15.0
+Share of rppd noise in the pair (%) 19.6 20.6   20.2    18.6
+Upper bound of the stages behind it 83.4 125.5  106.0   66.3
 =================================== ==== ====== ======= =======
 
 Against the 12 ps budget for total jitter, even the upper bound is below
@@ -280,21 +280,22 @@ Figure                               tt                      Source
 ==================================== ======================= ===================
 Core edge, 20 to 80% rise / fall     73.9 / 63.8 ps          core run
 Core held-state resistance           26.8 ohm                core run
-Latency, pads to modulator           394.4 ps                ladder run
-Timing spread at the core's inputs   21.3 ps                 ladder run
+Latency, pads to modulator           395.6 ps                ladder run
+Timing spread at the core's inputs   22.0 ps                 ladder run
 Lone bit after five zeros            0.68 of the swing       ladder run
-Latency per mV of VDDL / VDDM / VDDH -0.38 / 0.09 / -0.09 ps ladder runs
-tau_front / tau_delay                70.5 / 15.9 ps          fit
-t_ramp / imax                        24.8 ps / 7.44 mA       fit
-Opening, model / transistors         2.55 / 2.23 V           PRBS7 eyes
-Swing, model / transistors           5.97 / 5.61 V           PRBS7 eyes
-Jitter, model / transistors          62 / 46 ps              PRBS7 eyes
-Error of the opening                 14.5%                   against 8%, pending
+Latency per mV of VDDL / VDDM / VDDH -0.37 / 0.08 / -0.08 ps ladder runs
+tau_front / tau_delay                71.0 / 16.0 ps          fit
+t_ramp / imax                        23.6 ps / 7.46 mA       fit
+Opening, model / transistors         2.52 / 2.39 V           PRBS7 eyes
+Swing, model / transistors           5.98 / 5.65 V           PRBS7 eyes
+Jitter, model / transistors          63 / 46 ps              PRBS7 eyes
+Error of the opening                 5.3%                    against 8%, met
 ==================================== ======================= ===================
 
-The model is 14.5% optimistic on the opening, with more jitter and more swing
-than the transistors. Four recorded attempts are notes 32 to 35 of
-``doc/failures.rst``. Note that the output core run alone leaves lone bits
+The model is 5.3% optimistic on the opening, with more jitter and more swing
+than the transistors. Four recorded attempts at the model are notes 32 to 35
+of ``doc/failures.rst``, and the row is met since the input buffer of note 42
+raised the transistors' opening at tt. Note that the output core run alone leaves lone bits
 lower (0.51 of the swing) than the real predrivers do (0.68), so the lone
 bit's height is taken from the ladder run.
 
@@ -308,14 +309,14 @@ and the ripple on the model, from one run of ``make prbs15``.
 =============================================== ================== ================
 Figure                                          tt                 ff_cold
 =============================================== ================== ================
-PRBS7 opening, model / transistors (V)          2.55 / 2.23        5.61 / 6.98
-Error of the PRBS7 opening                      14.5%              19.7%
+PRBS7 opening, model / transistors (V)          2.52 / 2.39        5.57 / 6.72
+Error of the PRBS7 opening                      5.3%               17.1%
 PRBS15 bit errors                               0                  0
-PRBS15 swing (V)                                5.98               7.16
-PRBS15 opening (V)                              2.46               5.56
-PRBS15 jitter (ps)                              62.4               18.8
-Ripple on VDDL / VDDM / VDDH, added jitter (ps) 25.2 / 5.1 / 6.6   13.3 / 6.5 / 5.5
-Ripple on VDDL / VDDM / VDDH, eye loss (%)      54.7 / 10.5 / 10.6 23.6 / 7.5 / 6.3
+PRBS15 swing (V)                                6.00               7.15
+PRBS15 opening (V)                              2.47               5.52
+PRBS15 jitter (ps)                              63.0               19.2
+Ripple on VDDL / VDDM / VDDH, added jitter (ps) 23.2 / 5.9 / 6.5   13.5 / 6.7 / 5.9
+Ripple on VDDL / VDDM / VDDH, eye loss (%)      52.8 / 8.7 / 9.8   25.0 / 7.8 / 7.1
 =============================================== ================== ================
 
 The model is optimistic at tt and pessimistic at ff_cold, so its error is not
@@ -338,8 +339,8 @@ model runs, and ``make layout_figure`` from the GDS.
 
 .. figure:: figures/eye_worst.png
 
-   PRBS7 eye at the corner with the smallest opening (ss_hot), where the input
-   buffer loses lone bits.
+   PRBS7 eye at the corner with the smallest opening (ss_cold), where the
+   input buffer loses lone bits.
 
 .. figure:: figures/stress_edge.png
 
@@ -377,18 +378,18 @@ corners and the enable release sweep are recorded in ``doc/runs.rst``.
 Every row still open stands in ``signoff/pending`` with its best figure and
 reason, and is printed by CI. In short:
 
-* The slow corners lose 22 of 127 bits in the input buffer, after three
+* The slow corners lose 21 and 22 of 127 bits in the input buffer, after three
   recorded attempts (notes 22 to 24), so swing, opening and jitter fail
   there.
-* At tt the swing is 5.61 V and the opening 2.23 V, with 46 ps of jitter,
+* At tt the swing is 5.65 V and the opening 2.39 V, with 46 ps of jitter,
   most of it from the input buffer's intersymbol interference.
-* The worst device voltage during data and power-up is 1.62 to 2.14 V at the
+* The worst device voltage during data and power-up is 1.66 to 2.05 V at the
   onset of an output edge, after three recorded attempts at the stack (notes
   16 to 18 and 20).
 * With ripple the tt eye loses bits, so the ripple rows have no value there.
-* The model is 14.5% off the transistors' opening against 8%.
 * The core alone (``signoff/output_core.toml``) swings 5.36 V at tt against
   6.0 V, in a bench whose ideal drive is pessimistic on lone bits (note 34).
-* The input common mode works at 0.9 V only, and two crossings outside the
-  locked corners fail (``doc/runs.rst``).
-* A whole CI run takes 52 minutes on eight cores against the 30 it aims at.
+* The input common mode works at 0.9 V only. Four crossings outside the
+  locked corners fail, two of them the typical eye with every rail at its
+  low limit, and the typical eye loses bits in four of ten mismatch samples
+  (``doc/runs.rst``).

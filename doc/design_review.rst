@@ -173,8 +173,14 @@ table gives what was found when each was checked against the circuit.
      - Power is read in the first PRBS7 period after the operating point,
        while the rail currents still rise.
      - Fixed. The eye bench reads power over a second whole period, 110.16 mW
-       on the earlier cells (``doc/failures.rst``, note 38) and 81.3 mW now.
+       on the earlier cells (``doc/failures.rst``, note 38) and 81.5 mW now.
      - ``power``
+   * - 7
+     - At typical process, rails 5% high and 85 C, the input buffer cuts
+       isolated high pulses and the eye loses bits.
+     - Fixed: the conversion loads' gates take 0.2 V from the pad pair's
+       tail (note 42).
+     - ``make crossings``, ``tt_hot_high``
 
 3. Findings on the revised plan
 ===============================

@@ -331,11 +331,12 @@ constant carried the pattern into the next bit.
 
 The second stage's loads became 9 um PMOS with their gates on vss, so that
 its balance point tracks the next inverter's trip point (within 30 mV at the
-four corners, against 0.21 V with rppd loads). This is the cell as built. The
-bench gives every edge at tt (233 ps, rise minus fall 1.5 ps at dp, 18.7 ps
-pp at dp, 22.9 ps edge into 330 fF, 11.5 mA) and ff_cold (184 ps, 9.8 ps pp),
-and loses 84 edges at ss_hot and 82 at ss_cold. Jitter grows by about 3 ps a
-CMOS stage, from 2.4 ps at the pad pair to 17 ps at the fifth stage, and
+four corners, against 0.21 V with rppd loads). Note 42 later moved their
+gates to 0.2 V. The bench gave every edge at tt (233 ps, rise minus fall
+1.5 ps at dp, 18.7 ps pp at dp, 22.9 ps edge into 330 fF, 11.5 mA) and
+ff_cold (184 ps, 9.8 ps pp), and lost 84 edges at ss_hot and 82 at
+ss_cold. Jitter grows by about 3 ps a CMOS stage, from 2.4 ps at the pad
+pair to 17 ps at the fifth stage, and
 pinning the CMOS rail with an ideal source left it unchanged, so it is the
 stages' own intersymbol interference. At ss_hot the PMOS loads are weak, the
 stage's rise lags its fall by 16 ps, and isolated bits die in the NAND and
@@ -524,7 +525,9 @@ while its edges wander more: the chain's timing spread is fitted as one
 linear pole ahead of the converters, which also spreads edges that the
 transistors' converters regenerate. The fourth change was made before the
 three earlier ones had been written down, and no further change followed it.
-The row stays pending with this figure.
+The row stayed pending with this figure until the input buffer of note 42
+raised the transistors' opening at tt to 2.39 V, against which the same
+model opens to 2.52 V (5.3%, met, sign-off run of ``.ci/run``).
 
 36. Model operating point and last time step
 ============================================
@@ -643,3 +646,61 @@ alone, 13/28 um, left 60 ps high pulses on dn at tt_hot_high. A cross-coupled
 PMOS lift on the conversion stage lost edges with the rails at their low
 limit and 0 C, and a larger conversion-stage tail or PMOS loads gated from
 the pad pair's tail lost edges at tt (input buffer probe runs).
+
+42. Typical high rail, attempt 2: load gates biased from the pad pair's tail
+============================================================================
+
+The conversion stage's pull-down NMOS take their gates from the pad pair's
+outputs, whose common mode hangs from the CML rail and so follows VDDL one
+for one, while the PMOS loads had their gates on vss. The stage's 20 ohm
+tail current rose by 42% from 2.23 mA at 1.14 V and 0 C to 3.16 mA at
+1.26 V and 27 C, and onep's high pulses, which follow the stage's low ones,
+lengthened with the rail (input buffer probe runs).
+
+The loads' gates now sit at 0.2 V, divided by 0.71 from the pad pair's tail.
+The tail is the pads' 0.9 V common mode less the pair's gate voltage, which
+the rail does not move, so the loads' overdrive, like the pull-down's, is a
+fixed voltage below the CML rail. A 0.9 pF MIM capacitor holds the divided
+node, and the loads are 15.2 um instead of 9 um to keep the balance at tt.
+In the probe runs onep's shortest pulses are then 92 to 104 ps high and 83
+to 89 ps low at every typical-process case from 1.14 V and 0 C to 1.26 V
+and 85 C (86 to 112 and 73 to 96 ps before). The sign-off run of
+``.ci/run`` on a clean clone gives 0 bit errors at tt (5.65 V of swing,
+2.39 V open, 45.8 ps) and at ff_cold (7.45 V, 6.72 V, 15.5 ps), 21 and 22
+errors at ss_hot and ss_cold, and 81.5 mW at tt. In ``make crossings`` the
+eye carries PRBS7 without an error with every rail at its high limit and
+85 C (6.04 V, 3.05 V open, 37.5 ps; 11 errors before) and at nominal rails
+and 85 C (5.39 V, 0.78 V open, no jitter value because one judged edge
+finds no crossing; 5 errors before), and loses 16 bits with every rail at
+its low limit at 27 C and at 0 C (18 and 19 before), a failure whose cause
+has not been analysed.
+
+The load width is a trade between tt and ff_cold, because fast devices make
+the loads stronger against the pull-down. At ff_cold jitter rose from 13.2
+to 15.5 ps, and with 50 mV of ripple on VDDL the added jitter from 9.9 to
+13.5 ps and the eye loss from 4.7 to 8.9% against 10%. With 15.5 um loads
+that eye loss was 11.4% (``signoff sim signoff/loustak.toml ripple --corner
+ff_cold``), and with 15 um the eye at nominal rails and 85 C lost 7 bits
+(``signoff sim benches/crossings.toml eye --corner tt_hot``). At ss_cold the
+worst device voltage during data rose from 1.84 to 2.05 V and the swing fell
+from 3.82 to 3.52 V, where bits are lost in any case.
+
+The noise bench's edge transient ended at 1.25 ns. At ss_hot the mid delay's
+second rising crossing in the judged part came at 1.252 ns on these cells,
+against 1.248 ns on the earlier ones, past the end, so the bench gave no
+estimate. It now ends at 1.45 ns.
+
+Other changes were tried in input buffer probe runs first and not taken to
+the eye. A mirror-loaded stage for each output moved onep's high pulses by
+under 10 ps between corners, but its mirror was too slow for a 100 ps bit:
+the high pulses were 108 to 125 ps and the low ones 37 to 82 ps, and dp lost
+edges at tt. A tail mirrored from a copy of the load, to fix the ratio of
+pull-down to load current, sat in triode at 0.1 V, lost edges at a ratio of
+1.8 and left onep's high pulses at 56 to 84 ps at 2.8. Load gates on a
+replica of the pull-down made the load current rise with the rail faster
+than the pull-down's, and lost edges at tt at every replica size tried.
+First inverters of half the width moved onep's high less low pulse by 47 ps
+from 1.14 V and 0 C to 1.26 V and 85 C, against 48 ps before, so the load on
+the stage does not set the rail dependence. With the gates at a fixed 0.3 V,
+near the tail's own 0.28 V that note 41 tried, the loads had too little
+overdrive at the low rail and 0 C, and dp lost edges there.

@@ -19,7 +19,7 @@ block bench figure is from the schematic, and the eye runs simulate the
 output core extracted.
 
 The table below gives the main figures of one run of ``make crossings`` on
-this commit's cells.
+this commit's cells, and of one run of the eye with mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ this commit's cells.
      - Result
    * - input_buffer
      - ss_cold
-     - fails: 78 edges lost
+     - fails: 54 edges lost
    * - input_buffer
      - ff_hot_low
      - fails: 66 edges lost
@@ -42,44 +42,58 @@ this commit's cells.
      - fails: 66 edges lost
    * - input_buffer
      - tt, common mode 1.0 V
-     - fails: 66 edges lost
+     - fails: 22 edges lost
    * - converter
      - ss_cold
      - latches carry every edge and the kick margin holds (0 edges missed
-       at two thirds of the kick), but the mid path loses 62 edges at the
-       final buffer input, and the low and high inputs carry 21 and 37 ps of
+       at two thirds of the kick), but the mid path loses 64 edges at the
+       final buffer input, and the low and high inputs carry 21 and 38 ps of
        jitter
    * - converter
      - ff_hot_low
-     - holds: no edge missed, 4.3, 12.9 and 8.4 ps of jitter at the low, mid
-       and high final buffer inputs, mid lag 64.6 ps
+     - holds: no edge missed, 4.9, 13.2 and 7.9 ps of jitter at the low, mid
+       and high final buffer inputs, mid lag 64.0 ps
    * - converter
      - ss_cold_fast_passives
-     - as at ss_cold: the mid path loses 57 edges, 28 and 55 ps on the low
+     - as at ss_cold: the mid path loses 60 edges, 28 and 55 ps on the low
        and high inputs
    * - stack
      - ss_cold
-     - fails: 1.62 V, swing 3.41 V, single bits lost
+     - fails: 1.59 V, swing 3.12 V, single bits lost
    * - stack
      - ff_hot_low
-     - 1.48 V, swing 6.25 V, opening 4.29 V
+     - 1.49 V, swing 5.81 V, opening 2.96 V
    * - stack
      - ss_cold_fast_passives
-     - fails: 1.65 V, swing 3.43 V
+     - fails: 1.53 V, swing 3.15 V
    * - eye
      - tt_hot_high
-     - fails: 11 of 127 bits lost in both PRBS7 periods, swing 5.45 V,
-       opening -4.85 V (one run of ``signoff sim benches/crossings.toml eye
-       --corner tt_hot_high``)
+     - holds: 0 bit errors, swing 6.04 V, opening 3.05 V, 37.5 ps of jitter
+   * - eye
+     - tt_hot
+     - 0 bit errors, swing 5.39 V, opening 0.78 V, no jitter value because
+       one judged edge finds no crossing
+   * - eye
+     - tt_low
+     - fails: 16 of 127 bits lost, swing 4.13 V, opening -6.25 V
+   * - eye
+     - tt_cold_low
+     - fails: 16 of 127 bits lost, swing 4.25 V, opening -5.29 V
+   * - eye
+     - tt, ten mismatch samples
+     - fails: 7 or 8 bits lost in samples 2, 3, 4 and 7; the others carry
+       every bit, with openings of 1.74 to 2.14 V (one run of ``signoff sim
+       benches/crossings.toml eye --corner tt --samples 10``, not part of
+       ``make crossings``)
 
 The input buffer works only near the typical and fast-cold corners with the
 pads' common mode at 0.9 V (``doc/failures.rst``, notes 24 and 27). Its
-crossings and the slow mid path are listed in ``signoff/pending``. The eye at
-``tt_hot_high`` loses bits because the input buffer narrows the high pulses
-of dp and dn there (note 40), and that case is listed too. The eye runs at
-``tt_hot``, ``tt_low`` and ``tt_cold_low`` have not finished on these cells:
-started beside a whole sign-off run, each reached signoff's 30 minute limit,
-so the table has no row for them. No block was mended after these runs.
+crossings and the slow mid path are listed in ``signoff/pending``. The eye
+carries PRBS7 at typical process with every rail at its high limit and
+85 C (note 42), and loses bits with every rail at its low
+limit and in four of the ten mismatch samples. The cause of those losses
+has not been analysed, and both rail cases are listed in
+``signoff/pending``. No block was mended after these runs.
 
 2. Enable release sweep
 =======================
@@ -95,8 +109,8 @@ edges that each of the three latches gains or loses against dp. Every figure
 is from the schematic.
 
 At tt and at ff_cold all 51 phases give no gained or lost edge on any latch.
-The first dp edge follows the release by 155.1 ps at tt and 134.6 ps at
-ff_cold at every phase, because the enable itself releases only in a low bit
+The first dp edge follows the release by 153.0 ps at tt and by 130.25 to
+130.29 ps at ff_cold at every phase, because the enable itself releases only in a low bit
 that follows a high one, so the data cannot meet the release in mid-edge.
 The slow corners were not swept, because the input buffer does not carry
 the burst there.
@@ -119,8 +133,8 @@ run gives no figures. Every figure is from the transistors, with the output
 core extracted (capacitance only) and every other block as its schematic.
 
 The table below gives the figures of one run of ``make rate_sweep`` on this
-commit's cells. The sweep took 20 minutes on four cores (68 minutes of CPU
-time).
+commit's cells. The sweep took 8 minutes on four cores (33 minutes of CPU
+time), beside a run of ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -136,114 +150,114 @@ time).
    * - 10
      - tt
      - 0
-     - 5.61
-     - 2.23
-     - 45.9
+     - 5.65
+     - 2.40
+     - 45.8
      - no
    * - 8
      - tt
      - 0
      - 7.40
      - 6.89
-     - 14.7
+     - 15.0
      - no
    * - 6.25
      - tt
      - 0
      - 7.61
      - 7.19
-     - 8.1
+     - 8.2
      - yes
    * - 5
      - tt
      - 0
      - 7.51
      - 7.20
-     - 7.5
+     - 7.6
      - yes
    * - 10
      - ss_hot
-     - 22
-     - 3.51
+     - 21
+     - 3.52
      - -6.86
-     - no value, 44 edges lost
+     - no value, 42 edges lost
      - no
    * - 8
      - ss_hot
-     - 16
-     - 4.20
-     - -4.25
-     - no value, 32 edges lost
+     - 21
+     - 3.96
+     - -5.45
+     - no value, 43 edges lost
      - no
    * - 6.25
      - ss_hot
      - 0
-     - 6.49
-     - 5.48
-     - 18.8
+     - 6.42
+     - 5.40
+     - 18.9
      - no
    * - 5
      - ss_hot
      - 0
-     - 6.72
+     - 6.73
      - 6.49
-     - 6.7
+     - 8.5
      - yes
    * - 10
      - ss_cold
      - 22
-     - 3.82
+     - 3.52
      - -6.86
-     - no value, 44 edges lost
+     - no value, 43 edges lost
      - no
    * - 8
      - ss_cold
-     - 8
-     - 4.58
-     - -0.61
-     - no value, 21 edges lost
+     - 17
+     - 4.73
+     - -4.96
+     - no value, 35 edges lost
      - no
    * - 6.25
      - ss_cold
      - 0
-     - 6.43
-     - 5.52
+     - 6.37
+     - 5.49
      - 16.5
      - no
    * - 5
      - ss_cold
      - 0
      - 6.77
-     - 6.54
-     - 8.9
+     - 6.56
+     - 9.5
      - yes
    * - 10
      - ff_cold
      - 0
-     - 7.53
-     - 6.98
-     - 13.2
+     - 7.45
+     - 6.72
+     - 15.5
      - no
    * - 8
      - ff_cold
      - 0
-     - 7.74
+     - 7.72
      - 7.36
-     - 7.1
+     - 7.0
      - yes
    * - 6.25
      - ff_cold
      - 0
-     - 7.77
+     - 7.86
      - 7.57
-     - 6.3
+     - 6.4
      - yes
    * - 5
      - ff_cold
      - 0
-     - 7.82
+     - 7.80
      - 7.56
-     - 5.0
+     - 5.2
      - yes
 
 The highest swept rate at which each corner meets every data row is given
@@ -266,6 +280,6 @@ rate and the next one swept.
      - 8
 
 At every corner the first rate above the highest passing one loses no bit
-and fails on jitter alone: 14.7 ps at 8 Gb/s at tt, 18.8 and 16.5 ps at
-6.25 Gb/s at ss_hot and ss_cold, and 13.2 ps at 10 Gb/s at ff_cold. The
+and fails on jitter alone: 15.0 ps at 8 Gb/s at tt, 18.9 and 16.5 ps at
+6.25 Gb/s at ss_hot and ss_cold, and 15.5 ps at 10 Gb/s at ff_cold. The
 slow corners lose bits at 8 and 10 Gb/s, as in the sign-off run.

@@ -41,39 +41,37 @@ only: each rail and ground reach the die through 0.25 nH and 0.1 ohm (with
 50 ohm across the inductor), every pad carries 50 fF, and the three rails
 track within 20 mV of their proportional values. With 0.5 nH on each rail
 the typical eye loses a bit. VDDM must sink current as well as source it.
-In the tt eye run of the table it delivers 2.23 mA on average over the
+In the tt eye run of the table it delivers 2.38 mA on average over the
 settled PRBS7 period, but its current reverses within the pattern, so at
 times it sinks current.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Bit errors, 127 bits of PRBS7 | 0 | 0 | 22 | 22 | 0 | met at tt at nominal rails and 27 C without mismatch, and at ff_cold; pending |
-| Eye-centre swing (V) | at least 6.0 | 5.61 | 3.51 | 3.82 | 7.53 | pending |
-| Vertical eye opening (V) | at least 4.5 | 2.23 | -6.86 | -6.86 | 6.98 | pending |
-| Total jitter (ps) | at most 12 | 45.9 | no value | no value | 13.2 | pending |
-| Worst device voltage, data (V) | at most 1.5 | 1.85 | 1.92 | 1.84 | 1.77 | pending |
+| Bit errors, 127 bits of PRBS7 | 0 | 0 | 21 | 22 | 0 | met at tt and ff_cold; pending |
+| Eye-centre swing (V) | at least 6.0 | 5.65 | 3.52 | 3.52 | 7.45 | pending |
+| Vertical eye opening (V) | at least 4.5 | 2.39 | -6.86 | -6.86 | 6.72 | pending |
+| Total jitter (ps) | at most 12 | 45.8 | no value | no value | 15.5 | pending |
+| Worst device voltage, data (V) | at most 1.5 | 1.86 | 1.95 | 2.05 | 1.77 | pending |
 | Worst device voltage, held states (V) | at most 1.32 | 1.24 | 1.18 | 1.18 | 1.30 | met |
-| Worst device voltage, power-up (V) | at most 1.5 | 1.81 to 2.05 | 1.64 to 1.78 | 1.62 to 1.74 | 1.76 to 1.80 | pending |
+| Worst device voltage, power-up (V) | at most 1.5 | 1.79 to 1.97 | 1.77 to 1.78 | 1.66 to 1.75 | 1.84 to 1.88 | pending |
 | Held state after power-up (V) | at most 1.32 | 1.22 | 1.16 | 1.16 | 1.28 | met |
-| Power with PRBS7 data (mW) | at most 110 at tt | 81.3 | | | | met |
-| Largest junction forward bias, data (V) | at most 0.4 (project row) | 0.20 | 0.17 | 0.20 | 0.18 | met |
+| Power with PRBS7 data (mW) | at most 110 at tt | 81.5 | | | | met |
+| Largest junction forward bias, data (V) | at most 0.4 (project row) | 0.20 | 0.17 | 0.20 | 0.17 | met |
 | Slower output core edge, 20 to 80% (ps) | at most 80 at tt (project row) | 73.9 | | | | met |
-| Random jitter estimated from `.noise` (fs rms) | at most 400 (project row) | 41.6 | 47.3 | 42.3 | 35.9 | met |
-| Model opening against the transistors (%) | at most 8 at tt | 14.5 | | | | pending |
+| Random jitter estimated from `.noise` (fs rms) | at most 400 (project row) | 41.2 | 46.6 | 41.6 | 35.2 | met |
+| Model opening against the transistors (%) | at most 8 at tt | 5.3 | | | | met |
 
-At typical process with every rail at its high limit (1.26, 2.52 and
-3.78 V) and 85 C the eye loses 11 of 127 bits in both PRBS7 periods, because
-the input buffer narrows the high pulses of dp and dn as VDDL rises
-(`make crossings`, `doc/failures.rst` note 40). On the earlier cells the
-typical eye also made bit errors with every rail at its low limit at 0 C and
-27 C, at nominal rails and 85 C, in six of ten mismatch samples and after a
-power-up whose rails settle 10 mV apart. Those cases have not been rerun on
-these cells. The bit-error row is met at typical process only at nominal
-rails and 27 C without mismatch.
+At typical process the eye carries PRBS7 without a bit error at nominal
+rails at 27 C and at 85 C, and with every rail at its high limit (1.26, 2.52
+and 3.78 V) at 85 C. With every rail at its low limit (1.14, 2.28 and
+3.42 V) it loses 16 of 127 bits at 27 C and at 0 C, and at nominal rails it
+loses 7 or 8 bits in four of ten mismatch samples (`make crossings` and
+`doc/runs.rst`). On the earlier cells it also made bit errors after a
+power-up whose rails settle 10 mV apart, a case not rerun on these cells.
 
 Power is read over the second whole PRBS7 period of the eye bench, bits 143
-to 269, once the rail currents have settled: 8.17 mW from VDDL, 5.36 mW from
-VDDM and 67.78 mW from VDDH at tt. Denser data than PRBS7 draws much more.
+to 269, once the rail currents have settled: 7.99 mW from VDDL, 5.70 mW from
+VDDM and 67.79 mW from VDDH at tt. Denser data than PRBS7 draws much more.
 
 The output is held low until the power-on timer (290 kohm and 10 pF, about
 3 us) asserts its ready 3.15 to 3.40 us after the rails start to ramp, over
@@ -86,14 +84,14 @@ rails that have stayed at 0 V long enough to discharge the timer, at least
 back with the rails, before the converters' clears release, and the stack
 takes more stress than any power-up figure in the table.
 
-Ten mismatch samples at tt give 1.72 to 2.14 V during the ramp and data burst
+Ten mismatch samples at tt give 1.71 to 1.87 V during the ramp and data burst
 (pending) and 1.20 V in the held state (met). With 50 mV pp of 1.1 GHz ripple
-at the die the tt eye loses 1 to 3 bits on each rail, so the ripple rows have
-no edge-by-edge figure there (pending). At ff_cold the ripple adds 9.9, 5.4 and
-1.8 ps of jitter (VDDL, VDDM, VDDH, against 4 ps) and costs 4.7, 3.8 and 2.0%
-of the opening (against 10%), and at ss_hot, whose eye is closed, it adds
-14.6, 10.4 and 4.2 ps. The worst device during data is M2 or
-P2 at the onset of an edge. The three recorded attempts at it are notes 16 to
+at the die the tt eye loses 3, 1 and 1 bits (VDDL, VDDM, VDDH), so the
+ripple rows have no edge-by-edge figure there, nor at the slow corners, whose
+eyes are closed without ripple (pending). At ff_cold the ripple adds 13.5, 7.8
+and 2.0 ps of jitter (against 4 ps) and costs 8.9, 6.3 and 3.3% of the
+opening (against 10%). The worst device during data is M2, or P1 at
+ff_cold, at the onset of an edge. The three recorded attempts at it are notes 16 to
 18 of `doc/failures.rst`; the lowest, 1.49 V at tt and ff_cold in the stack
 bench, came with 5.42 V of swing, and the core keeps a stronger engage for
 the eye (note 20). The slow corners lose bits in the input buffer after three
@@ -101,10 +99,10 @@ recorded attempts (notes 22 to 24).
 
 The Verilog-A model (`model/loustak.va`) takes its parameters from block runs
 of the output core and of the whole chain at the bench's corner, through the
-same netlists, and its PRBS7 opening at tt is 2.55 V against 2.23 V for the
-transistors (14.5%, against 8%, pending after four recorded attempts, notes
-32 to 35). Random jitter is estimated from `.noise` at 42 fs rms at tt
-(datasheet, section 9).
+same netlists, and its PRBS7 opening at tt is 2.52 V against 2.39 V for the
+transistors (5.3%, against 8%, met; the model's attempts are notes 32 to 35).
+Random jitter is estimated from `.noise` at 41 fs rms at tt (datasheet,
+section 9).
 
 The drawn core passes DRC and LVS in its own configuration
 (`signoff/output_core.toml`, area 42,042 um2). Its row core_swing, the core

@@ -97,20 +97,20 @@ read from the times of the files in each run folder. Runs share eight cores.
 =========== ===== ========
 Bench       Runs  CPU min
 =========== ===== ========
-ripple      12    31.1
-converter   14    29.4
-powerup     12    18.4
-mismatch    10    14.9
-eye         4     9.5
-static      4     5.9
-model       1     4.8
-eye_fast    4     4.3
-noise       4     2.2
+ripple      12    31.8
+converter   14    31.6
+powerup     12    19.9
+mismatch    10    17.1
+eye         4     9.7
+static      4     5.7
+model       1     4.9
+eye_fast    4     4.1
+noise       4     2.1
 core_step   1     0.5
-Total       66    121.0
+Total       66    127.5
 =========== ===== ========
 
-The whole run took 18.3 minutes, 15.3 of them in the spec check and 2.2 in
+The whole run took 19.3 minutes, 16.4 of them in the spec check and 2.3 in
 the faults, against the 30 minutes that CI aims at. An earlier whole run of
 nearly the same benches held 357 CPU minutes and took 52 minutes, 45.6 of
 them in the spec check, with each run about three times as long, so the

@@ -613,12 +613,13 @@ the converters with their isolated high pulses cut to 66 and 46 ps, so each
 converter's q and qb stay high too long and the predrivers drop the isolated
 lows that follow.
 
-The error starts at the first inverters. Their trip point rises with VDDL
-faster than the conversion stage's slow rise (75 ps from 0.3 to 0.9 V), and
-the CMOS taper after them widens any pulse error it is given. The rail, not
-the temperature, sets it. onep's shortest high and low pulses are 101 and
-87 ps at tt, 101 and 85 ps at 85 C with nominal rails, and 113 and 77 ps at
-1.26 V and 27 C. These figures, and the widths below, are from development
+The error starts at the first inverters' input, whose slow rise (75 ps from
+0.3 to 0.9 V) fell behind its fall as VDDL rose, and the CMOS taper after
+them widens any pulse error it is given. The rail, not the temperature, set
+it: onep's shortest high and low pulses were 101 and 87 ps at tt, 101 and
+85 ps at 85 C with nominal rails, and 113 and 77 ps at 1.26 V and 27 C.
+Note 42 traces it to the balance of the conversion stage's pull-down and
+loads, and mends it. These figures, and the widths below, are from development
 runs of the input buffer alone on PRBS7 with every node saved, which the
 project does not keep.
 

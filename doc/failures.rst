@@ -619,9 +619,9 @@ them widens any pulse error it is given. The rail, not the temperature, set
 it: onep's shortest high and low pulses were 101 and 87 ps at tt, 101 and
 85 ps at 85 C with nominal rails, and 113 and 77 ps at 1.26 V and 27 C.
 Note 42 traces it to the balance of the conversion stage's pull-down and
-loads, and mends it. These figures, and the widths below, are from development
-runs of the input buffer alone on PRBS7 with every node saved, which the
-project does not keep.
+loads, and mends it. These figures, and the widths below, are from
+development runs of the input buffer alone on PRBS7 with every node saved
+(schematic), which the project does not keep.
 
 41. Typical high rail, attempt 1: cross-coupled input buffer sides
 ==================================================================
@@ -656,7 +656,7 @@ outputs, whose common mode hangs from the CML rail and so follows VDDL one
 for one, while the PMOS loads had their gates on vss. The stage's 20 ohm
 tail current rose by 42% from 2.23 mA at 1.14 V and 0 C to 3.16 mA at
 1.26 V and 27 C, and onep's high pulses, which follow the stage's low ones,
-lengthened with the rail (input buffer probe runs).
+lengthened with the rail (input buffer probe runs, schematic).
 
 The loads' gates now sit at 0.2 V, divided by 0.71 from the pad pair's tail.
 The tail is the pads' 0.9 V common mode less the pair's gate voltage, which
@@ -666,7 +666,8 @@ node, and the loads are 15.2 um instead of 9 um to keep the balance at tt.
 In the probe runs onep's shortest pulses are then 92 to 104 ps high and 83
 to 89 ps low at every typical-process case from 1.14 V and 0 C to 1.26 V
 and 85 C (86 to 112 and 73 to 96 ps before). The sign-off run of
-``.ci/run`` on a clean clone gives 0 bit errors at tt (5.65 V of swing,
+``.ci/run`` on a clean clone, with the output core extracted as in every
+figure below, gives 0 bit errors at tt (5.65 V of swing,
 2.39 V open, 45.8 ps) and at ff_cold (7.45 V, 6.72 V, 15.5 ps), 21 and 22
 errors at ss_hot and ss_cold, and 81.5 mW at tt. In ``make crossings`` the
 eye carries PRBS7 without an error with every rail at its high limit and
@@ -678,11 +679,12 @@ has not been analysed.
 
 The load width is a trade between tt and ff_cold, because fast devices make
 the loads stronger against the pull-down. At ff_cold jitter rose from 13.2
-to 15.5 ps, and with 50 mV of ripple on VDDL the added jitter from 9.9 to
-13.5 ps and the eye loss from 4.7 to 8.9% against 10%. With 15.5 um loads
-that eye loss was 11.4% (``signoff sim signoff/loustak.toml ripple --corner
-ff_cold``), and with 15 um the eye at nominal rails and 85 C lost 7 bits
-(``signoff sim benches/crossings.toml eye --corner tt_hot``). At ss_cold the
+to 15.5 ps, and with 50 mV pp of 1.1 GHz ripple on VDDL the added jitter
+from 9.9 to 13.5 ps and the eye loss from 4.7 to 8.9% against 10%. With
+15.5 um loads that eye loss was 11.4% (``signoff sim signoff/loustak.toml
+ripple --corner ff_cold``), and with 15 um the eye at nominal rails and
+85 C lost 7 bits (``signoff sim benches/crossings.toml eye --corner
+tt_hot``). At ss_cold the
 worst device voltage during data rose from 1.84 to 2.05 V and the swing fell
 from 3.82 to 3.52 V, where bits are lost in any case.
 

@@ -66,7 +66,7 @@ rails at 27 C and at 85 C, and with every rail at its high limit (1.26, 2.52
 and 3.78 V) at 85 C. With every rail at its low limit (1.14, 2.28 and
 3.42 V) it loses 16 of 127 bits at 27 C and at 0 C, and at nominal rails it
 loses 7 or 8 bits in four of ten mismatch samples (`make crossings` and
-`doc/runs.rst`). On the earlier cells it also made bit errors after a
+`doc/runs.rst`, output core extracted). On the earlier cells it also made bit errors after a
 power-up whose rails settle 10 mV apart, a case not rerun on these cells.
 
 Power is read over the second whole PRBS7 period of the eye bench, bits 143
@@ -91,8 +91,8 @@ ripple rows have no edge-by-edge figure there, nor at the slow corners, whose
 eyes are closed without ripple (pending). At ff_cold the ripple adds 13.5, 7.8
 and 2.0 ps of jitter (against 4 ps) and costs 8.9, 6.3 and 3.3% of the
 opening (against 10%). The worst device during data is M2, or P1 at
-ff_cold, at the onset of an edge. The three recorded attempts at it are notes 16 to
-18 of `doc/failures.rst`; the lowest, 1.49 V at tt and ff_cold in the stack
+ff_cold, at the onset of an edge. The three recorded attempts at it are
+notes 16 to 18 of `doc/failures.rst`; the lowest, 1.49 V at tt and ff_cold in the stack
 bench, came with 5.42 V of swing, and the core keeps a stronger engage for
 the eye (note 20). The slow corners lose bits in the input buffer after three
 recorded attempts (notes 22 to 24).
